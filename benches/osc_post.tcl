@@ -1,0 +1,66 @@
+source [file join [file dirname [file normalize [info script]]] .. tools measure.tcl]
+
+proc stop {message} {
+    puts stderr "Error: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        stop "$name is not set"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || ![measure::finite $vdd] || $vdd <= 0} {
+    stop "SIGNOFF_VDD must be a positive number of volts, not $vdd"
+}
+set path [file join $env(SIGNOFF_DIR) osc.raw]
+
+if {[catch {measure::read_raw $path {v(enable) v(out_low) v(out_high) i(vdd_low) i(vdd_high)}} trace]} {
+    stop $trace
+}
+
+# both ranges
+set failures {}
+foreach range {low high} {
+    try {
+        set figures($range) [measure::oscillation $trace $vdd v(out_$range) i(vdd_$range) v(enable)]
+        set cycles($range) [dict get $figures($range) full_cycles]
+    } trap {MEASURE CYCLES} {message details} {
+        set cycles($range) [lindex [dict get $details -errorcode] 2]
+        lappend failures "$path, $range range: $message"
+    } on error {message} {
+        lappend failures "$path, $range range: $message"
+    }
+}
+
+foreach range {low high} {
+    if {[info exists cycles($range)]} {
+        puts [measure::line full_cycles $cycles($range)]
+    }
+}
+if {[llength $failures]} {
+    foreach failure $failures {
+        puts stderr "Error: $failure"
+    }
+    exit 1
+}
+
+# figures
+set low $figures(low)
+set high $figures(high)
+set frequency_low [dict get $low freq_hz]
+set frequency_high [dict get $high freq_hz]
+set current_low [dict get $low idd_pa]
+set current_high [dict get $high idd_pa]
+
+puts [measure::line freq_low_hz $frequency_low]
+puts [measure::line freq_high_hz $frequency_high]
+puts [measure::line range_ratio [expr {$frequency_high / $frequency_low}]]
+foreach name {duty_pct first_edge_periods second_edge_periods} {
+    puts [measure::line $name [dict get $low $name]]
+    puts [measure::line $name [dict get $high $name]]
+}
+puts [measure::line idd_low_pa $current_low]
+puts [measure::line idd_high_pa $current_high]
+puts [measure::line idd_worst_pa [expr {max($current_low, $current_high)}]]

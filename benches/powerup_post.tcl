@@ -1,0 +1,26 @@
+source [file join [file dirname [file normalize [info script]]] .. tools measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "Error: $name is not set"
+        exit 1
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set path [file join $env(SIGNOFF_DIR) powerup.raw]
+if {[catch {measure::read_raw $path {v(vdd_macro) v(out) i(vdd_macro)}} trace]} {
+    puts stderr "Error: $trace"
+    exit 1
+}
+
+# the rail itself is the enable, so cycles count from its crossing of vdd/2;
+# too few cycles is a figure here, judged by the row, not a failed run
+try {
+    set figures [measure::oscillation $trace $vdd v(out) i(vdd_macro) v(vdd_macro)]
+    puts [measure::line powerup_cycles [dict get $figures full_cycles]]
+} trap {MEASURE CYCLES} {message details} {
+    puts [measure::line powerup_cycles [lindex [dict get $details -errorcode] 2]]
+} on error {message} {
+    puts stderr "Error: $message"
+    exit 1
+}

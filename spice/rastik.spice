@@ -1,0 +1,15 @@
+.subckt rastik enable range out vdd vss
+xlatch ra rb a b vdd vss dls_latch
+xsensea a rb sa vdd vss dls_hyst
+xsenseb b ra sb vdd vss dls_hyst
+xoutput sa sb ra rb out enable vdd vss out_latch
+xbank a b range vdd vss range_bank
+
+* estimated wire loads, until the macro is drawn
+cwa a vss 3f
+cwb b vss 3f
+cwsa sa vss 0.5f
+cwsb sb vss 0.5f
+cwra ra vss 1f
+cwrb rb vss 1f
+.ends rastik

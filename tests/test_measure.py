@@ -1,0 +1,404 @@
+import bisect
+import math
+import os
+import re
+import struct
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "tools" / "measure.tcl"
+POST = ROOT / "benches" / "osc_post.tcl"
+CASES = Path(__file__).resolve().parent / "cases"
+
+VDD = 0.6
+ENABLED = 0.05
+EDGE = 2e-9
+STOP = 1.8
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+# waveforms
+
+def square(edges, stop, high_first=False):
+    # full swing, crossing vdd/2 at the given times
+    level = VDD if high_first else 0.0
+    points = [(0.0, level)]
+    for time in edges:
+        points.append((time - EDGE / 2, level))
+        level = VDD - level
+        points.append((time + EDGE / 2, level))
+    points.append((stop, level))
+    return points
+
+
+def pulses(base, height, starts, width, rise, fall, stop):
+    # each pulse has an area of height * (width + (rise + fall) / 2)
+    points = [(0.0, base)]
+    for start in starts:
+        points += [(start, base), (start + rise, base + height),
+                   (start + rise + width, base + height), (start + rise + width + fall, base)]
+    points.append((stop, base))
+    return points
+
+
+def sample(points, times):
+    keys = [time for time, _ in points]
+    values = []
+    for time in times:
+        index = bisect.bisect_right(keys, time) - 1
+        index = min(max(index, 0), len(points) - 2)
+        (start, first), (end, second) = points[index], points[index + 1]
+        if end == start:
+            values.append(second)
+        else:
+            values.append(first + (second - first) * (time - start) / (end - start))
+    return values
+
+
+def grid(shapes, stop, step):
+    times = {round(index * step, 15) for index in range(int(stop / step) + 1)}
+    for points in shapes:
+        times.update(time for time, _ in points)
+    return sorted(time for time in times if 0.0 <= time <= stop)
+
+
+def oscillator(period, duty, cycles, first=0.6, first_high=0.45, stop=None):
+    # edge 1 comes first periods after enable and stays high first_high periods, then
+    # full cycles follow (a count, or as many as fit before stop) and one more rise
+    rise = ENABLED + first * period
+    fall = rise + first_high * period
+    edges = [rise, fall]
+    while True:
+        rise = fall + (1 - duty) * period
+        fall = rise + duty * period
+        if (stop is None and len(edges) >= 2 * cycles + 2) or (stop is not None and fall > stop):
+            break
+        edges += [rise, fall]
+    edges.append(rise)
+    return edges
+
+
+def enable_shape(stop):
+    return [(0.0, 0.0), (ENABLED - 0.5e-3, 0.0), (ENABLED + 0.5e-3, VDD), (stop, VDD)]
+
+
+def supply_shape(base, edges, stop, high_first=False):
+    # a 2 nA pulse at every rise, with a slow fall so that only a trapezoidal
+    # mean is exact, and negative as ngspice reads a supply
+    rises = edges[1::2] if high_first else edges[0::2]
+    return [(time, -value) for time, value in pulses(base, 2e-9, rises, 1e-3, 1e-6, 5e-3, stop)]
+
+
+def expected_current(base, period):
+    return 1e12 * (base + 2e-9 * (1e-3 + (1e-6 + 5e-3) / 2) / period)
+
+
+# raw files
+
+def header(names, points, form, title="rastik measure test"):
+    lines = [f"Title: {title}", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if index == 0 else "current" if name.startswith("i(") or name.endswith("#branch") else "voltage"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Binary:" if form == "binary" else "Values:")
+    return lines
+
+
+def body(columns, form):
+    rows = list(zip(*columns))
+    if form == "binary":
+        return b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    text = []
+    for index, row in enumerate(rows):
+        text.append(f" {index}\t{row[0]:.15e}")
+        text += [f"\t{value:.15e}" for value in row[1:]]
+        text.append("")
+    return ("\n".join(text) + "\n").encode()
+
+
+def write_raw(path, names, columns, form="binary", lines=None):
+    lines = lines or header(names, len(columns[0]), form)
+    path.write_bytes(("\n".join(lines) + "\n").encode() + body(columns, form))
+    return path
+
+
+def trace(shapes, stop, step):
+    for points in shapes:
+        assert points == sorted(points) and points[-1][0] == stop
+    times = grid(shapes, stop, step)
+    return [times] + [sample(points, times) for points in shapes]
+
+
+def single(tmp_path, form="binary", edges=None, stop=STOP, high_first=False, supply_name="i(vdd_low)",
+           out_name="v(out_low)", base=80e-12, name="single.raw"):
+    period = 0.237
+    edges = oscillator(period, 0.37, 5) if edges is None else edges
+    shapes = [enable_shape(stop), square(edges, stop, high_first), supply_shape(base, edges, stop, high_first)]
+    columns = trace(shapes, stop, period / 13)
+    return write_raw(tmp_path / name, ["time", "v(enable)", out_name, supply_name], columns, form)
+
+
+# running the tools
+
+def run(arguments, environment=None):
+    done = subprocess.run(["tclsh", *map(str, arguments)], capture_output=True, text=True, timeout=60,
+                          env=None if environment is None else os.environ | environment)
+    figures = []
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray output line: {line!r}"
+        figures.append((match[1], float(match[2])))
+    return done.returncode, figures, done.stderr
+
+
+def measure(path, *more, out="v(out_low)", supply="i(vdd_low)"):
+    return run([MEASURE, path, "--vdd", VDD, "--out", out, "--supply", supply, "--enable", "v(enable)", *more])
+
+
+def assert_fails(result, cycles=None):
+    code, figures, errors = result
+    assert code != 0
+    assert errors.strip()
+    assert figures == ([] if cycles is None else [("full_cycles", cycles)])
+
+
+def expected_single(period=0.237, duty=0.37, base=80e-12):
+    return [("full_cycles", 5), ("period_s", period), ("freq_hz", 1 / period), ("duty_pct", 100 * duty),
+            ("first_edge_periods", 0.6), ("second_edge_periods", 1.05), ("idd_pa", expected_current(base, period))]
+
+
+def assert_figures(figures, expected):
+    assert [name for name, _ in figures] == [name for name, _ in expected]
+    for (name, value), (_, answer) in zip(figures, expected):
+        assert value == pytest.approx(answer, rel=1e-6), name
+
+
+# known answers
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+def test_square_wave_known_answer(tmp_path, form):
+    code, figures, errors = measure(single(tmp_path, form))
+    assert code == 0, errors
+    assert_figures(figures, expected_single())
+
+
+def test_suffix_names_every_figure(tmp_path):
+    code, figures, errors = measure(single(tmp_path), "--suffix", "_low")
+    assert code == 0, errors
+    assert_figures(figures, [(name + "_low", value) for name, value in expected_single()])
+
+
+def test_edges_before_enable_ignored(tmp_path):
+    edges = [0.01, 0.02, 0.03, 0.035] + oscillator(0.237, 0.37, 5)
+    code, figures, errors = measure(single(tmp_path, edges=edges))
+    assert code == 0, errors
+    assert_figures(figures, expected_single())
+
+
+def test_output_high_at_enable_falls_first(tmp_path):
+    # the fall before edge 1 is skipped, so the answers do not change
+    edges = [ENABLED + 0.2 * 0.237] + oscillator(0.237, 0.37, 5)
+    code, figures, errors = measure(single(tmp_path, edges=edges, high_first=True))
+    assert code == 0, errors
+    assert_figures(figures, expected_single())
+
+
+def test_ringing_makes_no_extra_edges(tmp_path):
+    period, stop = 0.237, STOP
+    edges = oscillator(period, 0.37, 5)
+    points = square(edges, stop)
+    ringing = []
+    for index, time in enumerate(edges):
+        wiggle = 0.45 * VDD if index % 2 == 0 else 0.55 * VDD
+        settled = VDD if index % 2 == 0 else 0.0
+        ringing += [(time + 1e-6, settled), (time + 2e-6, wiggle), (time + 3e-6, settled)]
+    points = sorted(points + ringing)
+    shapes = [enable_shape(stop), points, supply_shape(80e-12, edges, stop)]
+    path = write_raw(tmp_path / "ringing.raw", ["time", "v(enable)", "v(out_low)", "i(vdd_low)"],
+                     trace(shapes, stop, period / 13))
+    code, figures, errors = measure(path)
+    assert code == 0, errors
+    assert_figures(figures, expected_single())
+
+
+def test_branch_name_and_case(tmp_path):
+    path = single(tmp_path, supply_name="vdd_low#branch", out_name="V(OUT_LOW)")
+    code, figures, errors = measure(path)
+    assert code == 0, errors
+    assert_figures(figures, expected_single())
+
+
+def test_four_cycles_pass_three_fail(tmp_path):
+    four = single(tmp_path, edges=oscillator(0.237, 0.37, 4), name="four.raw")
+    code, figures, errors = measure(four)
+    assert code == 0, errors
+    assert figures[0] == ("full_cycles", 4)
+    three = single(tmp_path, edges=oscillator(0.237, 0.37, 3), name="three.raw")
+    assert_fails(measure(three), cycles=3)
+
+
+def test_library_can_be_sourced(tmp_path):
+    script = tmp_path / "edges.tcl"
+    script.write_text(f"source {{{MEASURE}}}\n"
+                      "puts [measure::edges {0 1 2 3 4} {0 0.6 0.25 0.6 0} 0.6]\n")
+    done = subprocess.run(["tclsh", script], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["0.5", "rise", "3.5", "fall"]
+
+
+# osc bench post script
+
+def osc_raw(folder, low_base, high_base, high_flat=False, names=None):
+    stop, low_period, high_period = STOP, 0.237, 0.237 / 8.2
+    low = oscillator(low_period, 0.37, 5)
+    high = [] if high_flat else oscillator(high_period, 0.45, 0, first=0.8, first_high=0.3, stop=stop - high_period)
+    shapes = [enable_shape(stop), square(low, stop), square(high, stop),
+              supply_shape(low_base, low, stop), supply_shape(high_base, high, stop)]
+    names = names or ["time", "v(enable)", "v(out_low)", "v(out_high)", "i(vdd_low)", "i(vdd_high)"]
+    folder.mkdir(exist_ok=True)
+    write_raw(folder / "osc.raw", names, trace(shapes, stop, high_period / 7))
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
+
+
+def high_cycles():
+    high_period = 0.237 / 8.2
+    return (len(oscillator(high_period, 0.45, 0, first=0.8, first_high=0.3, stop=STOP - high_period)) - 3) // 2
+
+
+@pytest.mark.parametrize("low_base, high_base", [(200e-12, 60e-12), (60e-12, 200e-12)])
+def test_post_both_ranges(tmp_path, low_base, high_base):
+    low_period, high_period = 0.237, 0.237 / 8.2
+    code, figures, errors = run([POST], osc_raw(tmp_path / "run", low_base, high_base))
+    assert code == 0, errors
+    low_current = expected_current(low_base, low_period)
+    high_current = expected_current(high_base, high_period)
+    assert low_current != pytest.approx(high_current, rel=0.01)
+    assert_figures(figures, [
+        ("full_cycles", 5), ("full_cycles", high_cycles()),
+        ("freq_low_hz", 1 / low_period), ("freq_high_hz", 1 / high_period), ("range_ratio", 8.2),
+        ("duty_pct", 37), ("duty_pct", 45),
+        ("first_edge_periods", 0.6), ("first_edge_periods", 0.8),
+        ("second_edge_periods", 1.05), ("second_edge_periods", 1.1),
+        ("idd_low_pa", low_current), ("idd_high_pa", high_current),
+        ("idd_worst_pa", max(low_current, high_current))])
+
+
+def test_post_fails_when_one_range_fails(tmp_path):
+    code, figures, errors = run([POST], osc_raw(tmp_path / "run", 80e-12, 80e-12, high_flat=True))
+    assert code != 0
+    assert errors.strip()
+    assert figures == [("full_cycles", 5), ("full_cycles", 0)]
+
+
+def test_post_fails_on_missing_vector(tmp_path):
+    names = ["time", "v(enable)", "v(out_low)", "v(out_high)", "i(vdd_low)", "i(vdd_other)"]
+    assert_fails(run([POST], osc_raw(tmp_path / "run", 80e-12, 80e-12, names=names)))
+
+
+def test_post_fails_without_raw_file(tmp_path):
+    assert_fails(run([POST], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}))
+
+
+# traces that must fail
+
+def test_flat_trace_fails(tmp_path):
+    assert_fails(measure(single(tmp_path, edges=[])), cycles=0)
+
+
+def test_two_edges_fail(tmp_path):
+    edges = [ENABLED + 0.1, ENABLED + 0.2]
+    assert_fails(measure(single(tmp_path, edges=edges)), cycles=0)
+
+
+def test_enable_never_rising_fails(tmp_path):
+    stop, period = STOP, 0.237
+    edges = oscillator(period, 0.37, 5)
+    shapes = [[(0.0, 0.0), (stop, 0.0)], square(edges, stop), supply_shape(80e-12, edges, stop)]
+    path = write_raw(tmp_path / "low.raw", ["time", "v(enable)", "v(out_low)", "i(vdd_low)"],
+                     trace(shapes, stop, period / 13))
+    assert_fails(measure(path))
+
+
+def test_missing_vector_fails(tmp_path):
+    assert_fails(measure(single(tmp_path), out="v(out_high)"))
+
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+def test_truncated_file_fails(tmp_path, form):
+    path = single(tmp_path, form)
+    data = path.read_bytes()
+    cut = 100 if form == "binary" else data.rindex(b"\n ", 0, len(data) - 2)
+    path.write_bytes(data[:-cut] if form == "binary" else data[:cut + 1])
+    assert_fails(measure(path))
+
+
+def test_garbled_header_case_fails(tmp_path):
+    good = single(tmp_path)
+    data = good.read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    points = re.search(rb"No. Points: (\d+)", data)[1].decode()
+    text = (CASES / "garbled_header.txt").read_text().replace("@POINTS@", points)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(text.encode() + data[start:])
+    assert_fails(measure(garbled))
+    # the same header with the one bad line mended is read
+    mended = tmp_path / "mended.raw"
+    mended.write_bytes(text.replace("No. Variab1es 4", "No. Variables: 4").encode() + data[start:])
+    assert measure(mended)[0] == 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("No. Points")],
+    lambda lines: [line.replace("No. Points: ", "No. Points: x") for line in lines],
+    lambda lines: [line.replace("\t2\tv(out_low)", "\t7\tv(out_low)") for line in lines],
+    lambda lines: [line.replace("Binary:", "Data:") for line in lines],
+    lambda lines: lines[1:],
+    lambda lines: [line.replace("Flags: real", "Flags: complex") for line in lines],
+], ids=["no_points_line", "points_not_number", "variable_index", "no_binary_line", "no_title", "complex"])
+def test_garbled_header_fails(tmp_path, change):
+    path = single(tmp_path)
+    data = path.read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    lines = data[:start].decode().splitlines()
+    path.write_bytes(("\n".join(change(lines)) + "\n").encode() + data[start:])
+    assert_fails(measure(path))
+
+
+def poison(tmp_path, form, column, value):
+    path = single(tmp_path, form)
+    data = path.read_bytes()
+    marker = b"Binary:\n" if form == "binary" else b"Values:\n"
+    start = data.index(marker) + len(marker)
+    head, rows = data[:start], data[start:]
+    if form == "binary":
+        offset = (40 * 4 + column) * 8
+        rows = rows[:offset] + struct.pack("<d", value) + rows[offset + 8:]
+    else:
+        blocks = rows.decode().split("\n\n")
+        lines = blocks[40].split("\n")
+        lines[column] = f"\t{value}" if column else f" 40\t{value}"
+        blocks[40] = "\n".join(lines)
+        rows = "\n\n".join(blocks).encode()
+    path.write_bytes(head + rows)
+    return path
+
+
+@pytest.mark.parametrize("form, column, value", [
+    ("binary", 2, math.nan), ("binary", 3, math.inf), ("ascii", 2, "nan"), ("ascii", 3, "1.0e-12x")])
+def test_bad_value_fails(tmp_path, form, column, value):
+    assert_fails(measure(poison(tmp_path, form, column, value)))
+
+
+def test_time_running_backwards_fails(tmp_path):
+    assert_fails(measure(poison(tmp_path, "binary", 0, 0.01)))
+
+
+def test_bad_command_line_fails(tmp_path):
+    path = single(tmp_path)
+    assert_fails(run([MEASURE, path, "--out", "v(out_low)", "--supply", "i(vdd_low)", "--enable", "v(enable)"]))
+    assert_fails(run([MEASURE, path, "--vdd", "nan", "--out", "v(out_low)", "--supply", "i(vdd_low)",
+                      "--enable", "v(enable)"]))
