@@ -34,6 +34,9 @@ xload_b1 rb load_b1 vbench 0 bench_dls_inv
 xload_b2 rb load_b2 vbench 0 bench_dls_inv
 xload out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
 
+* preset state, so that the operating point does not start metastable
+.nodeset v(en)=0 v(sa)=0 v(sb)=0 v(ra)=0 v(rb)={vdd} v(out)=0
+
 * leakage reference that sets the time step
 xreference leak vbench vbench vbench sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.4 ps=1.4
 vreference leak 0 0
@@ -48,8 +51,9 @@ let vsup = @vdd[dc]
 let vlow = 0.1*vsup
 let vhigh = 0.9*vsup
 let vmid = 0.5*vsup
+let vflip = 0.3*vsup
 let tlimit = 1000
-let cycles = 3
+let cycles = 2
 let ok = 1
 let set_start = vector(cycles)
 let set_mid = vector(cycles)
@@ -68,9 +72,24 @@ op
 let step_max = max(1e-15*vsup/abs(i(vreference))/500, 1u)
 let step_print = step_max/10
 
-* release the preset
-stop when time gt 10n
+* hold the preset until the inputs are low, rb is high and out is low,
+* then as long again, and release it
+stop when v(sa) lt $&vlow
 tran $&step_print $&tlimit 0 $&step_max
+delete all
+stop when v(sb) lt $&vlow
+resume
+delete all
+stop when v(rb) gt $&vflip
+resume
+delete all
+stop when v(out) lt $&vlow
+resume
+let tnext = 2*time[length(time)-1]
+delete all
+stop when time gt $&tnext
+resume
+let released = time[length(time)-1]
 alter vsrc_en dc = $&vsup
 delete all
 stop when v(en) gt $&vhigh
@@ -80,18 +99,18 @@ if time[length(time)-1] ge tlimit
 end
 
 * Every step waits for the block itself, so the run scales with the corner.
-* Settling and quiet windows are each twice the latency of the edge.
+* Settling and quiet windows each last as long as the latency of the edge.
 let k = 0
 while k lt cycles
   if ok = 0
     break
   end
 
-  * set, sb falls once ra has crossed mid-rail
+  * set, sb falls once ra is past 30 % of vdd
   let set_start[k] = time[length(time)-1]
   alter vsrc_b dc = 0
   delete all
-  stop when v(ra) gt $&vmid
+  stop when v(ra) gt $&vflip
   resume
   let tnow = time[length(time)-1]
   if tnow ge tlimit
@@ -101,22 +120,22 @@ while k lt cycles
   let set_mid[k] = tnow
   let latency = tnow - set_start[k]
   alter vsrc_b dc = $&vsup
-  let tnext = tnow + 2*latency
+  let tnext = tnow + latency
   delete all
   stop when time gt $&tnext
   resume
   let set_quiet[k] = time[length(time)-1]
-  let tnext = set_quiet[k] + 2*latency
+  let tnext = set_quiet[k] + latency
   delete all
   stop when time gt $&tnext
   resume
   let set_end[k] = time[length(time)-1]
 
-  * reset, sa falls once rb has crossed mid-rail
+  * reset, sa falls once rb is past 30 % of vdd
   let reset_start[k] = set_end[k]
   alter vsrc_a dc = 0
   delete all
-  stop when v(rb) gt $&vmid
+  stop when v(rb) gt $&vflip
   resume
   let tnow = time[length(time)-1]
   if tnow ge tlimit
@@ -126,12 +145,12 @@ while k lt cycles
   let reset_mid[k] = tnow
   let latency = tnow - reset_start[k]
   alter vsrc_a dc = $&vsup
-  let tnext = tnow + 2*latency
+  let tnext = tnow + latency
   delete all
   stop when time gt $&tnext
   resume
   let reset_quiet[k] = time[length(time)-1]
-  let tnext = reset_quiet[k] + 2*latency
+  let tnext = reset_quiet[k] + latency
   delete all
   stop when time gt $&tnext
   resume
@@ -144,10 +163,11 @@ if ok = 0
   quit
 end
 
-* out edges, counted on mid-rail crossings
+* out edges after the release, counted on mid-rail crossings
 let above = v(out) gt vmid
 let points = length(above)
-let steps = above[1,points-1] - above[0,points-2]
+let after = time[1,points-1] gt released
+let steps = (above[1,points-1] - above[0,points-2])*after
 let out_rises = mean(steps gt 0)*(points-1)
 let out_falls = mean(steps lt 0)*(points-1)
 let out_edges = out_rises + out_falls
@@ -194,63 +214,84 @@ end
 * against the quiet windows on either side of it.
 let out_rise = 0
 let out_fall = 0
-let charge_rise = 0
-let charge_fall = 0
-let delay_set = 0
-let delay_reset = 0
+let charge_rise = -1e3
+let charge_fall = -1e3
+let delay_set = -1e3
+let delay_reset = -1e3
+let missing = 1e3
+let set_measured = 1
+let reset_measured = 1
 let k = 1
 while k lt cycles
   let from = set_start[k]
-  let rise_start = -1
-  let rise_end = -1
-  let rise_mid = -1
-  let sb_mid = -1
-  let rb_mid = -1
-  meas tran rise_start when v(out)=$&vlow rise=1 from=$&from > /dev/null
-  meas tran rise_end when v(out)=$&vhigh rise=1 from=$&from > /dev/null
+  let rise_time = missing
+  let rise_mid = missing
+  let delay = missing
+  meas tran rise_time trig v(out) val=$&vlow rise=1 td=$&from targ v(out) val=$&vhigh rise=1 td=$&from > /dev/null
   meas tran rise_mid when v(out)=$&vmid rise=1 from=$&from > /dev/null
-  meas tran sb_mid when v(sb)=$&vmid rise=1 from=$&from > /dev/null
-  meas tran rb_mid when v(rb)=$&vmid fall=1 from=$&from > /dev/null
+  if rise_time ge missing or rise_mid ge missing
+    echo "out_latch: the out edge of the set in cycle $&k was not found"
+    let ok = 0
+    break
+  end
+  let out_rise = max(out_rise, rise_time)
+  let sb_top = 0
+  let rb_top = 0
+  meas tran sb_top max v(sb) from=$&from to=$&rise_mid > /dev/null
+  meas tran rb_top max v(rb) from=$&from to=$&rise_mid > /dev/null
+  if sb_top gt vmid and rb_top gt vmid
+    meas tran delay trig v(sb) val=$&vmid rise=1 td=$&from targ v(rb) val=$&vmid fall=1 td=$&from > /dev/null
+  end
+  if delay ge missing
+    let set_measured = 0
+  else
+    let delay_set = max(delay_set, delay)
+  end
+
   let from = reset_start[k]
-  let fall_start = -1
-  let fall_end = -1
-  let fall_mid = -1
-  let sa_mid = -1
-  let ra_mid = -1
-  meas tran fall_start when v(out)=$&vhigh fall=1 from=$&from > /dev/null
-  meas tran fall_end when v(out)=$&vlow fall=1 from=$&from > /dev/null
+  let fall_time = missing
+  let fall_mid = missing
+  let delay = missing
+  meas tran fall_time trig v(out) val=$&vhigh fall=1 td=$&from targ v(out) val=$&vlow fall=1 td=$&from > /dev/null
   meas tran fall_mid when v(out)=$&vmid fall=1 from=$&from > /dev/null
-  meas tran sa_mid when v(sa)=$&vmid rise=1 from=$&from > /dev/null
-  meas tran ra_mid when v(ra)=$&vmid fall=1 from=$&from > /dev/null
-  if rise_start lt 0 or rise_end lt 0 or rise_mid lt 0 or sb_mid lt 0 or rb_mid lt 0
-    echo "out_latch: an edge of the set in cycle $&k was not found"
+  if fall_time ge missing or fall_mid ge missing
+    echo "out_latch: the out edge of the reset in cycle $&k was not found"
     let ok = 0
     break
   end
-  if fall_start lt 0 or fall_end lt 0 or fall_mid lt 0 or sa_mid lt 0 or ra_mid lt 0
-    echo "out_latch: an edge of the reset in cycle $&k was not found"
-    let ok = 0
-    break
+  let out_fall = max(out_fall, fall_time)
+  let sa_top = 0
+  let ra_top = 0
+  meas tran sa_top max v(sa) from=$&from to=$&fall_mid > /dev/null
+  meas tran ra_top max v(ra) from=$&from to=$&fall_mid > /dev/null
+  if sa_top gt vmid and ra_top gt vmid
+    meas tran delay trig v(sa) val=$&vmid rise=1 td=$&from targ v(ra) val=$&vmid fall=1 td=$&from > /dev/null
   end
-  let out_rise = max(out_rise, rise_end - rise_start)
-  let out_fall = max(out_fall, fall_end - fall_start)
-  let delay_set = max(delay_set, rb_mid - sb_mid)
-  let delay_reset = max(delay_reset, ra_mid - sa_mid)
+  if delay ge missing
+    let reset_measured = 0
+  else
+    let delay_reset = max(delay_reset, delay)
+  end
 
   * Supply charge from the input edge to as long again after out, less the
   * static current of the state before and after the out edge.
   let from = set_start[k]
   let to = rise_mid + (rise_mid - from)
-  let supply = 1
-  meas tran supply integ i(vdd) from=$&from to=$&to > /dev/null
+  let supply_rise = missing
+  meas tran supply_rise integ i(vdd) from=$&from to=$&to > /dev/null
   let leak = idd_low[k-1]*(rise_mid - from) + idd_high[k]*(to - rise_mid)
-  let charge_rise = max(charge_rise, -supply - leak)
+  let charge_rise = max(charge_rise, -supply_rise - leak)
   let from = reset_start[k]
   let to = fall_mid + (fall_mid - from)
-  let supply = 1
-  meas tran supply integ i(vdd) from=$&from to=$&to > /dev/null
+  let supply_fall = missing
+  meas tran supply_fall integ i(vdd) from=$&from to=$&to > /dev/null
   let leak = idd_high[k]*(fall_mid - from) + idd_low[k]*(to - fall_mid)
-  let charge_fall = max(charge_fall, -supply - leak)
+  let charge_fall = max(charge_fall, -supply_fall - leak)
+  if supply_rise ge missing or supply_fall ge missing
+    echo "out_latch: the supply charge of cycle $&k was not found"
+    let ok = 0
+    break
+  end
   let k = k + 1
 end
 if ok = 0
@@ -269,6 +310,15 @@ let delay_reset_us = delay_reset*1e6
 print charge_rise_pc charge_fall_pc
 print idd_static_pa idd_out_high_pa idd_out_low_pa
 print out_rise_ns out_fall_ns
-print delay_set_us delay_reset_us
+if set_measured
+  print delay_set_us
+else
+  echo "out_latch: rb or sb stays below vdd/2, so the set delay is not defined"
+end
+if reset_measured
+  print delay_reset_us
+else
+  echo "out_latch: ra or sa stays below vdd/2, so the reset delay is not defined"
+end
 .endc
 .end

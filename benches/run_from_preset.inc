@@ -15,7 +15,7 @@ foreach node $settle_nodes
 end
 let previous = vector(count + 1) * 0
 stop when time > 1m
-tran 1u 1e4 0 1m
+tran 1u 1e4 0 10m
 let vsupply = v($supply_node)[length(time) - 1]
 let rising = 0.6 * vsupply
 let falling = 0.4 * vsupply
@@ -42,7 +42,7 @@ while settled = 0
     let settled = 1
   else
     let passes = passes + 1
-    if passes > 16
+    if passes > 14
       echo "Error: preset did not settle"
       quit 1
     end
@@ -56,7 +56,7 @@ while settled = 0
 end
 let tenable = vecmax(time)
 let tprobe = tenable / 50
-let tprobe_limit = 501 * tenable
+let tprobe_limit = 51 * tenable
 set tenable = "$&tenable"
 set tprobe = "$&tprobe"
 set tprobe_limit = "$&tprobe_limit"
@@ -72,11 +72,18 @@ stop when time > $tprobe_limit
 tran 1u $tprobe_limit 0 $tprobe
 let first = vecmax(time) - $tenable
 if vecmax(v($count_node)) < $rising
-  echo "Error: no edge of $count_node within 500 preset times"
+  echo "Error: no edge of $count_node within 50 preset times"
   quit 1
 end
+* a first edge at ENABLE itself (OUT already high) falls back to the preset time
 let tstep = 0.4 * first
+if tstep < $tprobe
+  let tstep = $tprobe
+end
 let wait = 2000 * first
+if wait < 50 * $tenable
+  let wait = 50 * $tenable
+end
 set tstep = "$&tstep"
 set wait = "$&wait"
 destroy all

@@ -8,6 +8,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
+def window_means(time, values, width):
+    """Mean of a trace over consecutive windows, by the trapezoidal rule."""
+    starts, means = [], []
+    start, charge = time[0], 0.0
+    for index in range(1, len(time)):
+        charge += 0.5 * (values[index] + values[index - 1]) * (time[index] - time[index - 1])
+        if time[index] - start >= width:
+            starts.append(start)
+            means.append(charge / (time[index] - start))
+            start, charge = time[index], 0.0
+    return starts, means
+
+
 def main(source, target, title):
     with open(source, newline="") as handle:
         rows = list(csv.DictReader(handle))
@@ -15,13 +28,13 @@ def main(source, target, title):
         sys.exit(f"Error: {source} holds no points")
     time = [float(row["time"]) for row in rows]
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    for suffix, colour in (("low", "tab:blue"), ("high", "tab:orange")):
+    for suffix, colour in (("high", "tab:orange"), ("low", "tab:blue")):
         axes[0].plot(time, [float(row[f"v(out_{suffix})"]) for row in rows], colour, label=f"OUT, {suffix} range")
-        axes[1].plot(time, [-1e12 * float(row[f"i(vdd_{suffix})"]) for row in rows], colour, label=f"{suffix} range")
+        current = [-1e12 * float(row[f"i(vdd_{suffix})"]) for row in rows]
+        axes[1].step(*window_means(time, current, 0.05), colour, where="post", label=f"{suffix} range")
     axes[0].set_ylabel("OUT (V)")
-    axes[1].set_ylabel("supply current (pA)")
+    axes[1].set_ylabel("supply current (pA),\n50 ms means")
     axes[1].set_xlabel("time (s)")
-    axes[1].set_yscale("symlog", linthresh=10)
     for axis in axes:
         axis.grid(True, alpha=0.3)
         axis.legend(loc="upper right", fontsize=8)

@@ -51,7 +51,43 @@ datasheet are not built yet, and several rows are still open (see Results and si
 Figures are from transistor-level schematics with estimated wire loads, and none is from an extracted layout. Each
 names the run that made it. The supply current includes the leakage of the inverter load.
 
-RESULTS_TABLE
+Run: `signoff run signoff/rastik.toml` (whole, SIGNOFF FAIL before the pending list, SIGNOFF OPEN with it), on the
+schematics. Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | Typical (tt, 0.6 V, 27 C) | slow_cold (ss, 0.5 V, 0 C) | fast_hot (ff, 1.8 V, 70 C) | State |
+|---|---|---|---|---|---|
+| oscillates_typical | at least 4 cycles | 6 (low), 56 (high) | | | met |
+| oscillates | at least 4 cycles | 6, 56 | stops after 1 edge | does not start | open |
+| freq_low_typical | 1 Hz to 10 Hz | 1.47 Hz | | | met |
+| range_ratio | 7.2 to 8.8 | 8.08 | no value | no value | open |
+| idd_typical | at most 200 pA | 4.4 pA | | | met |
+| idd_fast_hot | at most 20 nA | | | no value | open |
+| supply_sensitivity | at most 30 %/V | no value (stops above 1.2 V) | no value | no value | open |
+| duty_cycle | 40 % to 60 % | 50.0 % to 50.9 % | no value | no value | open |
+| startup | at most 2 periods | 0.004 (low), 0.03 (high) | no value | no value | open |
+| period_mismatch | sigma/mean at most 0.15 | 13 of 30 samples stall | | | open |
+| model_agreement | at most 10 % | model not built | | | open |
+| powerup (own row) | at least 4 cycles | 6 | | 0 | open |
+| sensor_reset_1v8 (own row) | at most 0.18 V | 0.030 V | 0.150 V | 0.011 V | met |
+| idd_typical_stretch | at most 100 pA | 4.4 pA | | | stretch, met |
+| supply_sensitivity_stretch | at most 10 %/V | no value | | | stretch |
+| area | stretch, 10,000 um2 | no layout | | | stretch |
+
+The osc bench at typical (`make`) gives the waveforms below: OUT of both macros after ENABLE, and their supply
+currents as 50 ms means.
+
+![osc bench at typical](doc/osc_typical.png)
+
+Block figures, from `signoff sim signoff/rastik.toml BENCH --corner CORNER` on the schematics:
+
+| Block bench | Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| dls_latch | I_DLS with the node at 0.2 V | 0.66 pA | 7.8 fA | 85 pA |
+| dls_latch | I_DLS at 1.8 V over I_DLS at 0.5 V | 1.003 | 0.990 | 1.014 |
+| dls_latch | V_AB,H while sourcing I_DLS | 0.250 V | 0.276 V | 0.501 V |
+| dls_hyst | trip level (output reaches 0.2 V), 0.5 V / 0.6 V supply | 0.146 / 0.161 V | 0.182 / 0.200 V | 0.090 / 0.109 V |
+| range_bank | a-b capacitance, low / high range | 1148 / 55 fF | 1318 / 65 fF | 996 / 47 fF |
+| range_bank | leakage of a in the high range | 11 fA | 0.4 fA | 1.0 pA |
 
 ## Use
 
@@ -73,7 +109,10 @@ RESULTS_TABLE
 
 .ci/run installs make, Tcl and pytest, checks that ngspice and signoff are present, and runs `make test`.
 
-CI_TIME
+The whole `signoff run` took 748 s of its spec check on 8 cores in the last run here; the CI time of a clean clone's
+.ci/run is given below.
+
+CI_TIME_RESULT
 
 ## Documents
 
