@@ -5,10 +5,11 @@ rastik dls_hyst: trip level against supply, hold and reset
 
 * the node falls over 10 s from 0.4 V, comes back, then reset is pulsed
 vsupply vdd 0 {supply}
+vdrive vdd_drive 0 {supply}
 vnode node_in 0 pwl(0 0.4 1 0.4 11 0 12 0 13 0.4 20 0.4)
 rnode node_in node 1meg
 vreset reset_in 0 pwl(0 0 16 0 16.001 {supply} 17 {supply} 17.001 0)
-xbufreset reset_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
+xbufreset reset_in 0 0 vdd_drive vdd_drive rst sky130_fd_sc_hd__buf_1
 xdut node rst out vdd 0 dls_hyst
 * next stage input, one g2 gate pair
 cload out 0 1f

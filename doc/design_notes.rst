@@ -59,8 +59,8 @@ acts only once ra has passed mid-rail, and the second edge moved to 0.73 to 1.1 
 Range ratio
 -----------
 
-With the bank at exactly 8 C_H the ratio at typical was 5.3, because the loop delay and the node capacitance add about
-90 ms to every period in both ranges. The bank keeps C_H = 50 fF and switches 7 C_H plus a correction of two 348 fF
+In scratch runs of the loop with ideal capacitors in the ratio 8, the period ratio at typical was 5.3, because the loop
+delay and the node capacitance add about 90 ms to every period in both ranges. The bank keeps C_H = 50 fF and switches 7 C_H plus a correction of two 348 fF
 halves in the low range, which gives a ratio of 8.08 at typical (osc bench). The correction is far larger than the
 plan assumed and holds at typical only.
 

@@ -30,8 +30,9 @@ a second review of the plan, each checked here with the shortest simulation that
    * - DR-3
      - The G1 to G2 to G3 delay is milliseconds, grows with VDD and pulls the ratio below 8.
      - blocks range_ratio
-     - The delay is about 45 ms of each high-range period at typical. The bank carries a correction sized at typical
-       (ratio 8.08). The delay is not yet budgeted at the other corners.
+     - Each node spends 10 ms to 20 ms under its trip level per half-period at typical (mismatch bench, loop deck on
+       one C_H unit), against an 84 ms high-range period. The bank carries a correction sized at typical (ratio
+       8.08). The delay is not yet budgeted at the other corners.
      - osc bench, row range_ratio; mismatch bench prints delay_a_s and delay_b_s
    * - DR-4
      - A preset with the G4 loads off charges C to VDD and stretches the first half-period.

@@ -112,7 +112,8 @@ Block figures, from `signoff sim signoff/rastik.toml BENCH --corner CORNER` on t
 The whole `signoff run` took 748 s of its spec check on 8 cores in the last run here; the CI time of a clean clone's
 .ci/run is given below.
 
-CI_TIME_RESULT
+A clean clone's .ci/run took 866 s on this 8-core machine, against an aim of 30 minutes; its verdict was SIGNOFF OPEN,
+with every failure on the pending list.
 
 ## Documents
 
