@@ -87,6 +87,15 @@ Benches
   therefore inlined, by the sign-off tool for decks and by the Tcl scripts for the command benches.
 * ``@$name[dc]`` crashes ngspice, so the run control reads the supply from a node voltage.
 
+Output stage
+------------
+
+A separate block bench of the output stage at typical gave OUT edges of 45 us rising and 10 us falling, because the
+snap latch's 4 um pull-ups and the ra and rb edges are slow. At 0.6 V the load inverter's crowbar over such an edge is
+small, but at 1.8 V it is not, so the stage must be rebuilt with a faster regenerative node before the fast corner can
+be judged. A second design of G2 built from textbook DLS gates gave 0.17 pC an edge at fast_hot, but its 11 ms G2
+delay at typical brought the range ratio down to 3.18 in the osc bench, so it was not used.
+
 Open
 ----
 
