@@ -3,7 +3,7 @@ CONFIG := signoff/rastik.toml
 OSC_RUN := build/signoff/rastik.sim.osc/spec/osc/typical
 PYTHON ?= python3
 
-.PHONY: all osc test pytest signoff plots clean
+.PHONY: all osc test pytest signoff layout plots clean
 
 all: osc
 
@@ -25,7 +25,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn blocks, built before sign-off and never committed
+layout: build/gds/range_bank.gds
+
+build/gds/range_bank.gds: layout/range_bank.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/range_bank.tcl
+
+build/range_bank_layout.png: build/gds/range_bank.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
+
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

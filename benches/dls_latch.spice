@@ -1,22 +1,33 @@
-rastik dls_latch: discharge current, held level and low level
+rastik dls_latch: discharge current, held level, sensor trip and node capacitance against supply
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4
+.param supply={vdd}
 
-* drives from kit buffers on their own supply at the block's voltage
-vsupply vdd 0 {vdd}
-vdrive vdd_drive 0 {vdd}
+* drives from kit buffers on their own supply
+vsupply vdd 0 {supply}
+vdrive vdd_drive 0 {supply}
 vhold_in hold_in 0 0
 xbufra hold_in 0 0 vdd_drive vdd_drive ra sky130_fd_sc_hd__buf_1
-vrun_in run_in 0 {vdd}
+vrun_in run_in 0 {supply}
 xbufrb run_in 0 0 vdd_drive vdd_drive rb sky130_fd_sc_hd__buf_1
 
-* a held while it sources the discharge current, b discharging freely
-xdut ra rb a b vdd 0 dls_latch
-isource a 0 0
+* a held while it sources the discharge current, b held at 0.2 V to read that current
+xdut ra rb a b ha hb vdd 0 dls_latch
+xsensea a sa vdd 0 dls_hyst
+xsenseb b sb vdd 0 dls_hyst
+isink a 0 0
+vforce b 0 0.2
 
-* second copy with b forced to the middle of its swing
-xprobe ra rb a2 b2 vdd 0 dls_latch
-vforce b2 0 0.2
+* copy with a forced by a source, for its capacitance at the held level
+xcopy ra rb forced free hforced hfree vdd 0 dls_latch
+xsenseforced forced sforced vdd 0 dls_hyst
+xsensefree free sfree vdd 0 dls_hyst
+vstep forced 0 pwl(0 0.3 1 0.3)
+
+* sensor alone, input swept for its trip level, read where out passes 0.2 V, where the output latch reacts
+vtrip trip 0 0.3
+xsense trip out vdd 0 dls_hyst
+cout out 0 2f
 
 .control
 set num_threads=1
@@ -25,61 +36,70 @@ echo "abstol = 1e-15"
 let vcorner = @vsupply[dc]
 set vcorner = "$&vcorner"
 
-* discharge current against supply, b at 0.2 V
-* each point is a transient from a cold start, since the operating point
-* of these leakage-biased nodes does not converge at ss and 0 C
-alter vsupply dc = 0.5
-alter vdrive dc = 0.5
-alter vrun_in dc = 0.5
-tran 10m 100 uic
-let last = length(time) - 1
-let idls_0v5 = -i(vforce)[last] * 1e12
-set idls_0v5 = "$&idls_0v5"
-echo "idls_0v5_pa = $idls_0v5"
-alter vsupply dc = 0.6
-alter vdrive dc = 0.6
-alter vrun_in dc = 0.6
-tran 10m 100 uic
-let last = length(time) - 1
-let idls_0v6 = -i(vforce)[last] * 1e12
-set idls_0v6 = "$&idls_0v6"
-echo "idls_0v6_pa = $idls_0v6"
-alter vsupply dc = 1.2
-alter vdrive dc = 1.2
-alter vrun_in dc = 1.2
-tran 10m 100 uic
-let last = length(time) - 1
-let idls_1v2 = -i(vforce)[last] * 1e12
-set idls_1v2 = "$&idls_1v2"
-echo "idls_1v2_pa = $idls_1v2"
-alter vsupply dc = 1.8
-alter vdrive dc = 1.8
-alter vrun_in dc = 1.8
-tran 10m 100 uic
-let last = length(time) - 1
-let idls_1v8 = -i(vforce)[last] * 1e12
-set idls_1v8 = "$&idls_1v8"
-echo "idls_1v8_pa = $idls_1v8"
-let spread = $idls_1v8 / $idls_0v5
-echo "idls_spread = $&spread"
+* Every point settles in a transient from the drives, since the operating point
+* of these leakage-held nodes does not converge at ss and 0 C.
+foreach name 0v5 0v6 1v2 1v8
+  set supply = `echo $name | tr v .`
+  alter vsupply dc = $supply
+  alter vdrive dc = $supply
+  alter vrun_in dc = $supply
+  alter isink dc = 0
+  tran 10m 20 uic
+  let idls = -i(vforce)[length(time) - 1]
+  set idls = "$&idls"
+  alter isink dc = $idls
+  tran 10m 20 uic
+  let vabh = v(a)[length(time) - 1]
+  set vabh = "$&vabh"
+  dc vtrip 0.5 0 -0.001
+  let index = 0
+  while v(out)[index] < 0.2
+    let index = index + 1
+    if index > length(v(out)) - 2
+      echo "Error: sensor never tripped at $supply V"
+      quit 1
+    end
+  end
+  let vdlsl = v(trip)[index]
+  let idls_pa = 1e12 * $idls
+  let dv = $vabh - vdlsl
+  echo "idls_{$name}_pa = $&idls_pa"
+  echo "vabh_{$name}_v = $vabh"
+  echo "vdlsl_{$name}_v = $&vdlsl"
+  echo "dv_{$name}_v = $&dv"
+  set dv_{$name} = "$&dv"
+  set idls_{$name} = "$&idls_pa"
+end
+let dvs = vector(4)
+let dvs[0] = $dv_0v5
+let dvs[1] = $dv_0v6
+let dvs[2] = $dv_1v2
+let dvs[3] = $dv_1v8
+let currents = vector(4)
+let currents[0] = $idls_0v5
+let currents[1] = $idls_0v6
+let currents[2] = $idls_1v2
+let currents[3] = $idls_1v8
+let dv_spread = 100 * (vecmax(dvs) - vecmin(dvs)) / $dv_0v6
+let idls_spread = 100 * (vecmax(currents) - vecmin(currents)) / $idls_0v6
+echo "dv_spread_pct = $&dv_spread"
+echo "idls_spread_pct = $&idls_spread"
 
-* levels at the corner supply
+* node capacitance: a 10 mV step on the held level, charge over 2 us
 alter vsupply dc = $vcorner
 alter vdrive dc = $vcorner
 alter vrun_in dc = $vcorner
-tran 10m 100 uic
-let last = length(time) - 1
-let idls = -i(vforce)[last]
-let vabl = v(b)[last]
-set idls = "$&idls"
-set vabl = "$&vabl"
-echo "vabl_v = $vabl"
-alter isource dc = $idls
-tran 10m 100 uic
-let last = length(time) - 1
-let vabh = v(a)[last]
-echo "vabh_v = $&vabh"
-let swing = vabh - $vabl
-echo "vab_swing_v = $&swing"
+alter isink dc = 0
+tran 10m 20 uic
+let vheld = v(a)[length(time) - 1]
+let vstepped = vheld + 0.01
+set vheld = "$&vheld"
+set vstepped = "$&vstepped"
+alter @vstep[pwl] = [ 0 $vheld 20 $vheld 20.000000001 $vstepped 21 $vstepped ]
+tran 10m 20.00001 uic
+meas tran charge_before integ i(vstep) from=19.999996 to=19.999998
+meas tran charge_after integ i(vstep) from=20.000001 to=20.000003
+let cp = 1e15 * abs(charge_after - charge_before) / 0.01
+echo "cp_a_ff = $&cp"
 .endc
 .end

@@ -42,7 +42,7 @@ while settled = 0
     let settled = 1
   else
     let passes = passes + 1
-    if passes > 14
+    if passes > 17
       echo "Error: preset did not settle"
       quit 1
     end

@@ -1,8 +1,9 @@
 .subckt rastik enable range out vdd vss
-xlatch ra rb a b vdd vss dls_latch
-xsensea a rb sa vdd vss dls_hyst
-xsenseb b ra sb vdd vss dls_hyst
-xoutput sa sb ra rb out enable vdd vss out_latch
+xlatch ra rb a b ha hb vdd vss dls_latch
+xsensea a sa vdd vss dls_hyst
+xsenseb b sb vdd vss dls_hyst
+xoutput sa sb ra rb enable vdd vss out_latch
+xdrive rb out vdd vss out_drive
 xbank a b range vdd vss range_bank
 
 * estimated wire loads, until the macro is drawn
@@ -12,4 +13,6 @@ cwsa sa vss 0.5f
 cwsb sb vss 0.5f
 cwra ra vss 1f
 cwrb rb vss 1f
+cwha ha vss 0.5f
+cwhb hb vss 0.5f
 .ends rastik
