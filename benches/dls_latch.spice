@@ -85,21 +85,21 @@ let idls_spread = 100 * (vecmax(currents) - vecmin(currents)) / $idls_0v6
 echo "dv_spread_pct = $&dv_spread"
 echo "idls_spread_pct = $&idls_spread"
 
-* node capacitance: a 10 mV step on the held level, charge over 2 us
+* node capacitance: a 50 mV step on the held level, charge over 100 ns less the leakage of the same span before it
 alter vsupply dc = $vcorner
 alter vdrive dc = $vcorner
 alter vrun_in dc = $vcorner
 alter isink dc = 0
 tran 10m 20 uic
 let vheld = v(a)[length(time) - 1]
-let vstepped = vheld + 0.01
+let vstepped = vheld + 0.05
 set vheld = "$&vheld"
 set vstepped = "$&vstepped"
 alter @vstep[pwl] = [ 0 $vheld 20 $vheld 20.000000001 $vstepped 21 $vstepped ]
 tran 10m 20.00001 uic
-meas tran charge_before integ i(vstep) from=19.999996 to=19.999998
-meas tran charge_after integ i(vstep) from=20.000001 to=20.000003
-let cp = 1e15 * abs(charge_after - charge_before) / 0.01
+meas tran charge_before integ i(vstep) from=19.9999998 to=19.9999999
+meas tran charge_after integ i(vstep) from=20.000000001 to=20.000000101
+let cp = 1e15 * abs(charge_after - charge_before) / 0.05
 echo "cp_a_ff = $&cp"
 .endc
 .end

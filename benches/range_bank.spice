@@ -3,8 +3,10 @@ rastik range_bank: capacitance, parasitic and leakage of a and b in each range
 
 * levels of a and b
 .param held = 0.35
-.param top = 0.6
+.param top = 0.5
 .param bottom = 0.1
+.param middle = 0.25
+.param drift = 0.05
 
 * The ramps follow the discharge current, taken as 55 zero-bias replica pfets (2.5 pA at
 * typical), but the low range never ramps slower than 1 V/s. That is 100 times the slow and
@@ -41,12 +43,15 @@ rastik range_bank: capacitance, parasitic and leakage of a and b in each range
 .csparam high_end = {high_end}
 .csparam stop = {stop}
 .csparam swing = {top - bottom}
+.csparam drift = {drift}
 .csparam top = {top}
 .csparam bottom = {bottom}
+.csparam vdd = {vdd}
 
-* supplies, one for each bank
+* supplies, one for each measured bank and one for the slow pair
 vdd_low vdd_low 0 {vdd}
 vdd_high vdd_high 0 {vdd}
+vdd_slow vdd_slow 0 {vdd}
 vbuffer vbuffer 0 {vdd}
 
 * range drivers
@@ -73,6 +78,16 @@ rb_high drive_b_high b_high 1meg
 xlow a_low b_low range_low vdd_low 0 range_bank
 xhigh a_high b_high range_high vdd_high 0 range_bank
 
+* a and b near the middle of the swing, drifting apart slower than the discharge
+va_slow drive_a_slow 0 pwl(0 {middle} {settle} {middle} {1.5 * settle} {middle - drift} {2.5 * settle} {middle + drift} {3 * settle} {middle})
+vb_slow drive_b_slow 0 pwl(0 {middle} {settle} {middle} {1.5 * settle} {middle + drift} {2.5 * settle} {middle - drift} {3 * settle} {middle})
+ra_slow_low drive_a_slow a_slow_low 1meg
+rb_slow_low drive_b_slow b_slow_low 1meg
+ra_slow_high drive_a_slow a_slow_high 1meg
+rb_slow_high drive_b_slow b_slow_high 1meg
+xslow_low a_slow_low b_slow_low range_low vdd_slow 0 range_bank
+xslow_high a_slow_high b_slow_high range_high vdd_slow 0 range_bank
+
 .control
 set num_threads=1
 echo "gmin = 1e-18"
@@ -90,6 +105,44 @@ alterparam slope = $&slope_set
 alterparam settle = $&settle_set
 reset
 
+* The slow run uses the gmin of the macro deck. At ss and 0 C the range buffers must hold their
+* levels against leakage of that size, which the ramps at gmin 1e-18 do not show.
+option gmin=1e-15
+echo "gmin_slow = 1e-15"
+save v(a_slow_low) v(b_slow_low) v(a_slow_high) v(b_slow_high)
+save v(xslow_low.gate_n) v(xslow_low.gate_p) v(xslow_low.top_a) v(xslow_low.bottom_a)
+save v(xslow_high.gate_n) v(xslow_high.gate_p)
+let step = settle / 200
+let slow_stop = 3 * settle
+tran $&step $&slow_stop 0 $&step
+linearize v(a_slow_low) v(b_slow_low) v(a_slow_high) v(b_slow_high) v(xslow_low.gate_n) v(xslow_low.gate_p) v(xslow_low.top_a) v(xslow_low.bottom_a) v(xslow_high.gate_n) v(xslow_high.gate_p)
+
+* levels over the slow drift, after one settling time at the middle
+let step = settle / 200
+let n_start = floor(settle / step + 0.5)
+let n_end = length(time) - 1
+let level = v(xslow_low.gate_n)
+let slow_gate_n_on = vecmin(level[n_start, n_end]) / vdd * 100
+let level = v(xslow_low.gate_p)
+let slow_gate_p_on = vecmax(level[n_start, n_end]) / vdd * 100
+let level = v(xslow_high.gate_n)
+let slow_gate_n_off = vecmax(level[n_start, n_end]) / vdd * 100
+let higher = (v(a_slow_high) + v(b_slow_high) + abs(v(a_slow_high) - v(b_slow_high))) / 2
+let margin = v(xslow_high.gate_p) - higher
+let slow_gate_p_margin = vecmin(margin[n_start, n_end]) * 1e3
+let error = abs(v(a_slow_low) - v(b_slow_low) - v(xslow_low.top_a) + v(xslow_low.bottom_a))
+let slow_lag = vecmax(error[n_start, n_end]) / (2 * drift) * 100
+echo "slow_gate_n_on_pct = $&slow_gate_n_on"
+echo "slow_gate_p_on_pct = $&slow_gate_p_on"
+echo "slow_gate_n_off_pct = $&slow_gate_n_off"
+echo "slow_gate_p_margin_mv = $&slow_gate_p_margin"
+echo "slow_lag_pct = $&slow_lag"
+set slow_held = 1
+if slow_gate_n_on < 90 | slow_gate_p_on > 10 | slow_gate_n_off > 10 | slow_gate_p_margin < 0
+  set slow_held = 0
+end
+
+option gmin=1e-18
 save i(va_low) i(vb_low) i(va_high) i(vb_high) i(vdd_low) i(vdd_high)
 save v(xlow.gate_n) v(xlow.gate_p) v(xhigh.gate_n) v(xhigh.gate_p)
 save v(a_low) v(b_low) v(xlow.top_a) v(xlow.bottom_a)
@@ -163,7 +216,7 @@ let level = v(xhigh.gate_p)
 let gate_p_off = level[n_settle]
 
 * print nothing unless both banks were in their range when the ramps started
-if gate_n_on - gate_p_on > 0.3 & gate_p_off - gate_n_off > 0.3
+if gate_n_on - gate_p_on > 0.3 & gate_p_off - gate_n_off > 0.3 & $slow_held > 0
   echo "slope_low_v_per_s = $&slope_low"
   echo "cab_low_ff = $&cab_low"
   echo "cab_high_ff = $&cab_high"
@@ -178,7 +231,7 @@ if gate_n_on - gate_p_on > 0.3 & gate_p_off - gate_n_off > 0.3
   echo "gate_n_on_v = $&gate_n_on"
   echo "gate_p_off_v = $&gate_p_off"
 else
-  echo "error: the range buffers had not settled when the ramps started"
+  echo "error: the range buffers had not settled, or lost their levels in the slow run"
 end
 .endc
 

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix. Figures are from
+Each entry is a design failure met while the macro was built, with its cause and the fix. The first sections are
+from the first cut, which ran at typical only. The later sections are from the rework for every corner. Figures are from
 ngspice runs of the named bench or of scratch decks of the same devices, at typical (tt, 0.6 V, 27 C) unless a
 corner is named.
 
@@ -96,9 +97,100 @@ small, but at 1.8 V it is not, so the stage must be rebuilt with a faster regene
 be judged. A second design of G2 built from textbook DLS gates gave 0.17 pC an edge at fast_hot, but its 11 ms G2
 delay at typical brought the range ratio down to 3.18 in the osc bench, so it was not used.
 
+Rework for every corner
+-----------------------
+
+The first cut's failures outside typical are listed in the design review (FC-1 to FC-8). The rework keeps the four
+blocks and changes how each level is set. Figures are from scratch runs of the whole macro at the named corner and
+supply, or from the named bench, on schematics.
+
+Levels that track each other
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+V_AB,H is now set by a holder of zero-bias 0.42/0.2 pfets against a G4 load of four stacked 0.42/0.15 nfets, and
+V_DLS,L by the sensor's pull-up of the same pfets against an input of the same nfet stack. Each level is the
+subthreshold voltage at which its nfet stack carries its pfet current, so corner and supply move both levels alike
+and dV is set by the ratio of holder to pull-up current. A long channel was tried first and failed twice. A pfet of
+0.25 um or longer at zero gate bias passes only junction leakage and GIDL (about 1 fA/um at typical), so no long
+holder can carry picoamperes. A 1 um nfet input and load gave levels that moved 0.1 V from typical to fast_hot,
+because long nfet leakage rises only 12 to 28 times there against 200 times for the 0.2 um pfets, and twelve of them
+in parallel put V_DLS,L near 20 mV. The 0.15 um nfet tracks the 0.2 um pfet within a few millivolts over corners.
+
+A single or paired sensor input at 0.15 um let V_DLS,L fall as VDD rose, through drain-induced barrier lowering,
+while V_AB,H rose. The input is now the same four-high stack as the load. The trip is read where the sensor output
+passes 0.2 V, where the output latch reacts. Read at half of VDD it overstated the supply dependence, because the
+pull-up then sees half the drain bias of the holder. The dls_latch bench gives dV of 72, 88, 91 and 73 mV at 0.5,
+0.6, 1.2 and 1.8 V at typical, a spread of 22 %. The architecture's target of 10 % is not met (see below).
+
+Holder and its switch
+^^^^^^^^^^^^^^^^^^^^^
+
+* With 48 holder units at slow_cold the held node drooped by 70 mV while it sourced I_DLS, and the osc bench's preset
+  never settled. The holder has 72 units, the droop is 10 mV, and the preset may now double its window 17 times.
+* A 2 um hold switch with 0.2 V of gate drive at 0.5 V held V_AB,H 19 mV under its 0.6 V level. Two 4 um nfets are
+  used. The switch is an nfet so that a gate at vss cuts it off hard, and its GIDL goes to the substrate.
+
+Sensor
+^^^^^^
+
+* A DLS footer gated by the sensor output, for hysteresis, locked the output at 0.3 V at 1.8 V. The pull-up, with
+  1.8 V across it, outran the footer's zero-bias current, so the pull-down stalled once the footer's gate rose. The
+  footer is gone, and G2 is the loop's only hysteresis.
+* A reset from the node's own hold signal pulled the sensor output down while G2 was still deciding, and at slow_cold,
+  0.5 V the loop chattered for 0.6 s at each toggle. The reset is gone, and the output falls once its node is held
+  above V_DLS,L again.
+
+Output latch and power-up
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+* G2 is a NOR latch whose pull-up networks end in one zero-bias 1/0.15 pfet and whose pull-downs are not limited, so
+  it has gain and two stable states (FC-1). Its network pfets are 0.25 um to keep their off leakage under 1 pA/um at
+  fast_hot, 1.8 V.
+* Both sensors assert at power-up, which gives ra = rb = 0. With each holder switched by the other side's release
+  signal, both nodes would then float. Each side's hold signal is now the inverse of its own release signal (ha = not
+  ra), made by a limited inverter in the latch block, so set and reset together hold both nodes high.
+* The enable nfet in rb's pull-down made the B toggle slower, and the duty cycle read 44 % at slow_cold, 0.5 V. ra's
+  pull-down has an always-on nfet of the same size.
+
+Output drive
+^^^^^^^^^^^^
+
+* OUT is driven from rb by three inverters whose pull-downs are limited by stacks of long nfets, so the crowbar of a
+  slow rb is bounded (0.27 pC an edge at fast_hot, 1.8 V, with the inv_1 load). Long nfets were chosen because their
+  low threshold still passes tens of picoamperes at slow_cold, 0.5 V.
+* After a long preset OUT chattered five times within 2 ms at the first toggle at typical. rb rises at the limiter's
+  current through the first stage's threshold, and the drive's own edges kick it back. A feedback pfet now drains the
+  first stage's pull-up once its output falls, which gives that stage hysteresis. At typical, 1.8 V a single glitch
+  of three edges within 10 us remains at one toggle in a scratch run.
+* A 50 um pfet has no model bin at W = 0.42 um, and a 20 um nfet stopped the operating point at slow_cold, so every
+  limiter is built from 8 um stacks.
+
+Range bank
+^^^^^^^^^^
+
+* A switch pfet gate at a static DLS level let the off switches conduct once a and b rose above it at 0.5 V. The gate
+  is the higher of the DLS level and the held peak of a and b, with a 50 fF MIM to hold it.
+* Switch pfet wells on a and b forward-biased into the floating plates when a fell (150 fA to 200 fA into a at
+  typical). The wells are on the peak node (6 fA to 9 fA).
+* In the whole macro at slow_cold, 0.5 V, low range, the nfet switch gate settled at 0.226 V, so the low-range
+  capacitors were barely connected and the ratio read 1.16. The bank's own bench had driven a from 0.6 V with b at
+  0.35 V and missed it.
+
+Layout of the range bank
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+* The MIM generator's top-plate contact offset was taken wrong at first, and the dummies floated in LVS.
+* The kit generator's upper gate contact of short transistors is a 0.067 um2 metal 1 pad, under the m1.6 area rule.
+  Metal 1 is added over each pad.
+* Extracted wiring between the plates raised C_H at slow_cold from 340 fF to 361 fF. A narrower top-plate contact
+  and a and b on tracks that are not adjacent brought it to 350 fF.
+
 Open
 ----
 
-The first cut oscillates at typical from 0.5 V to 1.2 V only. At 1.5 V and 1.8 V, and so at fast_hot, it does not
-start, and at slow_cold it stops after the first OUT edge. Under mismatch some samples stall, and the discharge current
-of the 0.2 um footers varies by a factor of two. These are listed in signoff/pending.
+* The architecture's budgets that the rework misses: dV varies by 22 % over supply against a 10 % target, which
+  costs supply sensitivity; each footer has 1.3 um2 of gate against 16 um2, because a 0.2 um footer of 16 um2 would
+  carry about 30 pA and need a tenfold larger capacitor, which costs period matching; the loop delay by edge is not
+  yet measured.
+* The mismatch bench, the loop-delay chain bench, the layout of the other blocks and of the macro, and the planted
+  faults are not built. signoff/pending lists them.

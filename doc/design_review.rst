@@ -87,3 +87,85 @@ a second review of the plan, each checked here with the shortest simulation that
        footers. The ratio is met at typical by the bank's correction. Rising and falling edges are not yet budgeted
        apart at the three corners.
      - still open, listed in signoff/pending as loop_delay_budget
+
+Findings on the first cut and on the revised rules
+--------------------------------------------------
+
+FC-1 to FC-8 came from runs of the first cut outside typical, and RR-1 to RR-4 from a review of the rules revised
+after them. The blocks were reworked against them. SR-1 above no longer applies to the reworked sensor, which has no
+footer and needs no reset (see the design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - FC-1
+     - G2 rested at ra = rb = 0.36 V at 1.8 V and at 0.16 V at slow_cold, both networks ending in zero-bias pfets.
+     - blocks every row outside typical
+     - G2 is a NOR latch with one zero-bias limiter in each pull-up network and unlimited pull-downs.
+     - out_latch bench (release from mid-rail at 0.5 V and 1.8 V, row output_latch_bistable); osc at every corner
+   * - FC-2
+     - G1's high level stopped at 0.71 V at 1.2 V and 0.97 V at 1.8 V.
+     - blocks rows above 1.2 V
+     - The sensor pull-up is a zero-bias pfet, which reaches VDD.
+     - dls_hyst bench, row sensor_rails
+   * - FC-3
+     - V_AB,H followed VDD (0.22 V to 0.60 V), about 70 %/V of frequency.
+     - blocks supply_sensitivity
+     - V_AB,H and V_DLS,L are set by the same pfet and nfet stack pair, so dV is a current ratio. dV spreads by
+       22 % from 0.5 V to 1.8 V at typical, against the 10 % target.
+     - dls_latch bench, row latch_dv_spread (30 %); supply_sweep
+   * - FC-4
+     - Node capacitance of 28 fF to 30 fF against a C_H of 50 fF.
+     - blocks range_ratio at the corners
+     - C_H is 300 fF. The latch and sensor put about 12 fF on a held node at typical, and the extracted bank adds
+       about 12 fF to ground.
+     - dls_latch bench, row latch_node_capacitance; range_bank configuration (extracted)
+   * - FC-5
+     - Footers of 0.084 um2 spread I_DLS by two and stalled 13 of 30 samples.
+     - blocks period_mismatch
+     - Sixteen 0.42/0.2 footers a side (1.3 um2). The 16 um2 target is not met, because the current density of a
+       0.2 um footer would then need a tenfold capacitor.
+     - mismatch bench (pending)
+   * - FC-6
+     - OUT edges of 45 us and 10 us.
+     - blocks idd_fast_hot
+     - out_drive: three inverters with long-nfet-limited pull-downs. 0.83 ns and 1.45 ns, 0.27 pC an edge at
+       fast_hot, 1.8 V.
+     - out_drive bench, rows drive_rise_fast_hot, drive_fall_fast_hot, drive_edge_charge; row idd_fast_hot
+   * - FC-7
+     - Mismatch capacitance typed from a density, delay from a loop deck that stalls.
+     - risks a false period_mismatch
+     - The mismatch bench is being rebuilt on block benches of the same sample.
+     - mismatch bench (pending)
+   * - FC-8
+     - Block benches ran at each corner's own supply only.
+     - process
+     - dls_latch, dls_hyst and out_latch sweep 0.5 V to 1.8 V inside the deck at every corner; out_drive and
+       range_bank run at 0.5 V and 1.8 V.
+     - the block rows of the project's own in signoff/rastik.toml
+   * - RR-1
+     - A rising loop edge through an nfet header cannot meet 3 % of the high-range half-period.
+     - blocks the delay rule
+     - Every rising loop node is pulled up by a zero-bias pfet (sensor, G2) or a strong pfet (drive).
+     - loop-delay chain bench (pending); range_ratio at the three corners
+   * - RR-2
+     - 4 um2 footers miss the mismatch target.
+     - risks period_mismatch
+     - Not met: 1.3 um2 a side, for the reason given under FC-5.
+     - mismatch bench (pending)
+   * - RR-3
+     - A holder gated by its own node cannot meet both the dV and C_p rules.
+     - blocks supply_sensitivity or range_ratio
+     - The holder's gate is VDD, and it is switched by an nfet gated by the hold signal.
+     - dls_latch bench (V_AB,H against VDD, node capacitance)
+   * - RR-4
+     - A 100 ns OUT edge costs 0.6 pC of load crowbar at fast_hot.
+     - blocks idd_fast_hot
+     - OUT edges are under 2 ns at fast_hot.
+     - out_drive bench; row idd_fast_hot

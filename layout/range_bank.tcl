@@ -4,7 +4,6 @@
 namespace eval range_bank {
     variable unit_side 8.5
     variable correction_side 2.9
-    variable hold_side 4.8
 
     # The top plate contact covers a quarter of the plate width, because metal 4 over the
     # whole plate adds coupling between the plates that the MIM model already holds.
@@ -33,34 +32,25 @@ namespace eval range_bank {
     # transistors, left to right: name, type, w, l, left and right diffusion, gate, body
     variable transistors {
         xsw_a_top_n     nfet 0.42 0.35 a        top_a    gate_n   vss
-        xsw_a_top_p     pfet 1    0.2  a        top_a    gate_p   peak
+        xsw_a_top_p     pfet 1    0.18 a        top_a    gate_p   peak
         xsw_a_bottom_n  nfet 0.42 0.35 a        bottom_b gate_n   vss
-        xsw_a_bottom_p  pfet 1    0.2  a        bottom_b gate_p   peak
+        xsw_a_bottom_p  pfet 1    0.18 a        bottom_b gate_p   peak
         xpeak_a         pfet 0.42 0.5  peak     a        peak     peak
-        xlift           pfet 0.42 1    lift     peak     gate_n   peak
-        xrise           pfet 0.42 0.5  gate_p   lift     gate_p   gate_p
-        xclamp          pfet 0.42 2    gate_p   buffer_p gate_p   gate_p
-        xsink           nfet 0.42 0.15 gate_p   sink     gate_n   vss
-        xsink_foot      pfet 0.42 0.15 vss      sink     gate_p   sink
-        xhead1          nfet 4    0.15 vdd      head1    gate_n   vss
-        xup1            pfet 0.42 0.15 gate_n   head1    range    head1
-        xdown1          nfet 0.42 0.15 gate_n   foot1    range    vss
-        xfoot1          pfet 0.42 0.15 vss      foot1    gate_n   foot1
-        xhead2          nfet 4    0.15 vdd      head2    buffer_p vss
-        xup2            pfet 0.42 0.15 buffer_p head2    gate_n   head2
-        xdown2          nfet 0.42 0.15 buffer_p foot2    gate_n   vss
-        xfoot2          pfet 0.42 0.15 vss      foot2    buffer_p foot2
+        xup1            pfet 0.42 0.5  gate_n   vdd      range    vdd
+        xdown1          nfet 0.42 1    gate_n   vss      range    vss
+        xup2            pfet 0.42 0.5  gate_p   vdd      gate_n   vdd
+        xdown2          nfet 0.42 1    gate_p   vss      gate_n   vss
         xpeak_b         pfet 0.42 0.5  peak     b        peak     peak
         xsw_b_top_n     nfet 0.42 0.35 b        top_b    gate_n   vss
-        xsw_b_top_p     pfet 1    0.2  b        top_b    gate_p   peak
+        xsw_b_top_p     pfet 1    0.18 b        top_b    gate_p   peak
         xsw_b_bottom_n  nfet 0.42 0.35 b        bottom_a gate_n   vss
-        xsw_b_bottom_p  pfet 1    0.2  b        bottom_a gate_p   peak
+        xsw_b_bottom_p  pfet 1    0.18 b        bottom_a gate_p   peak
     }
     variable transistor_gap 1.4
 
     # routing channels above and below the transistors
-    variable upper_nets {a top_a bottom_b b top_b bottom_a vss gate_p peak lift buffer_p sink vdd head1 gate_n foot1 head2 foot2}
-    variable lower_nets {gate_n gate_p peak range buffer_p vss sink head1 foot1 head2 foot2}
+    variable upper_nets {a top_a bottom_b b top_b bottom_a vss gate_p peak vdd gate_n}
+    variable lower_nets {gate_n gate_p peak range vss vdd}
     variable track_pitch 0.8
     variable track_width 0.4
 }
@@ -312,22 +302,18 @@ proc range_bank::draw_array {} {
     return [list $left_edge [expr {-$half_height}] $right_edge [expr {[lindex $row_y end] + $half_height}]]
 }
 
-# correction halves and hold capacitor
+# correction halves
 
 proc range_bank::draw_small_capacitors {center_y} {
     variable correction_side
-    variable hold_side
     variable column_pitch
     variable drops
 
     set correction [device_cell mim $correction_side $correction_side]
-    set hold [device_cell mim $hold_side $hold_side]
     load range_bank
 
-    set middle [expr {2.5 * $column_pitch}]
     foreach {cell side x top bottom} [list \
             $correction $correction_side $column_pitch top_a bottom_a \
-            $hold $hold_side $middle gate_p vss \
             $correction $correction_side [expr {4 * $column_pitch}] top_b bottom_b] {
         set pins [mim_pins $side]
         place $cell $x $center_y
