@@ -1,4 +1,4 @@
-rastik dls_latch: discharge current, held level, sensor trip and node capacitance against supply
+rastik dls_latch: discharge current, held level and sensor trip against supply
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4
 .param supply={vdd}
@@ -18,12 +18,6 @@ xsenseb b sb vdd 0 dls_hyst
 isink a 0 0
 vforce b 0 0.2
 
-* copy with a forced by a source, for its capacitance at the held level
-xcopy ra rb forced free hforced hfree vdd 0 dls_latch
-xsenseforced forced sforced vdd 0 dls_hyst
-xsensefree free sfree vdd 0 dls_hyst
-vstep forced 0 pwl(0 0.3 1 0.3)
-
 * sensor alone, input swept for its trip level, read where out passes 0.2 V, where the output latch reacts
 vtrip trip 0 0.3
 xsense trip out vdd 0 dls_hyst
@@ -33,8 +27,6 @@ cout out 0 2f
 set num_threads=1
 echo "gmin = 1e-15"
 echo "abstol = 1e-15"
-let vcorner = @vsupply[dc]
-set vcorner = "$&vcorner"
 
 * Every point settles in a transient from the drives, since the operating point
 * of these leakage-held nodes does not converge at ss and 0 C.
@@ -84,22 +76,5 @@ let dv_spread = 100 * (vecmax(dvs) - vecmin(dvs)) / $dv_0v6
 let idls_spread = 100 * (vecmax(currents) - vecmin(currents)) / $idls_0v6
 echo "dv_spread_pct = $&dv_spread"
 echo "idls_spread_pct = $&idls_spread"
-
-* node capacitance: a 50 mV step on the held level, charge over 100 ns less the leakage of the same span before it
-alter vsupply dc = $vcorner
-alter vdrive dc = $vcorner
-alter vrun_in dc = $vcorner
-alter isink dc = 0
-tran 10m 20 uic
-let vheld = v(a)[length(time) - 1]
-let vstepped = vheld + 0.05
-set vheld = "$&vheld"
-set vstepped = "$&vstepped"
-alter @vstep[pwl] = [ 0 $vheld 20 $vheld 20.000000001 $vstepped 21 $vstepped ]
-tran 10m 20.00001 uic
-meas tran charge_before integ i(vstep) from=19.9999998 to=19.9999999
-meas tran charge_after integ i(vstep) from=20.000000001 to=20.000000101
-let cp = 1e15 * abs(charge_after - charge_before) / 0.05
-echo "cp_a_ff = $&cp"
 .endc
 .end

@@ -161,7 +161,11 @@ Output drive
 * After a long preset OUT chattered five times within 2 ms at the first toggle at typical. rb rises at the limiter's
   current through the first stage's threshold, and the drive's own edges kick it back. A feedback pfet now drains the
   first stage's pull-up once its output falls, which gives that stage hysteresis. At typical, 1.8 V a single glitch
-  of three edges within 10 us remains at one toggle in a scratch run.
+  of three edges within 10 us remains at one toggle in a scratch run. The feedback path is not limited, so it raised
+  the charge of an OUT edge from 0.27 pC to 3.56 pC at fast_hot, 1.8 V, 34 pC at typical, 1.8 V and 1.5 nC at
+  slow_cold, 1.8 V (out_drive bench). Draining it into the first stage's limiting stack instead brought fast_hot back
+  to 0.29 pC, but the chatter at typical, 0.6 V returned, so the unlimited feedback is kept until rb gets a
+  regenerative edge (RW-1).
 * A 50 um pfet has no model bin at W = 0.42 um, and a 20 um nfet stopped the operating point at slow_cold, so every
   limiter is built from 8 um stacks.
 
@@ -169,12 +173,21 @@ Range bank
 ^^^^^^^^^^
 
 * A switch pfet gate at a static DLS level let the off switches conduct once a and b rose above it at 0.5 V. The gate
-  is the higher of the DLS level and the held peak of a and b, with a 50 fF MIM to hold it.
+  was made the higher of the DLS level and the held peak of a and b, with a 50 fF MIM to hold it. Static buffers later
+  replaced this (below).
 * Switch pfet wells on a and b forward-biased into the floating plates when a fell (150 fA to 200 fA into a at
   typical). The wells are on the peak node (6 fA to 9 fA).
 * In the whole macro at slow_cold, 0.5 V, low range, the nfet switch gate settled at 0.226 V, so the low-range
   capacitors were barely connected and the ratio read 1.16. The bank's own bench had driven a from 0.6 V with b at
   0.35 V and missed it.
+
+* The bank's range buffers were DLS stages. At slow_cold, 0.5 V their pull-up is about 1 fA, as small as the
+  junction leakage that gmin of 1e-15 adds, so in the macro the switch gates settled at 0.226 V (low range) and
+  0.08 V (high range), and the macro's range ratio read 1.16. Both buffers are now static inverters with 0.42/0.5
+  pfets and 0.42/1 nfets, and the bank's bench holds a and b near 0.25 V for a slow check of the gate levels at
+  gmin 1e-15 before it measures the capacitance.
+* With its gate at 1.8 V, a 0.2 um switch pfet leaked 1.06 fA into a at slow_cold, a model-bin effect. The 0.18 um
+  bin leaks 0.26 fA, at the cost of 3 pA (0.6 % of I_DLS) at fast_hot, 0.5 V.
 
 Layout of the range bank
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -185,12 +198,37 @@ Layout of the range bank
 * Extracted wiring between the plates raised C_H at slow_cold from 340 fF to 361 fF. A narrower top-plate contact
   and a and b on tracks that are not adjacent brought it to 350 fF.
 
+Matching
+^^^^^^^^
+
+The mismatch bench takes I_DLS, V_AB,H and V_DLS,L of each side and the low-range capacitance of one bank from a
+single deck of each sample, and combines them in the two-sided period equation with the loop delays set to zero. Over
+30 samples at typical, 2 give a held level under their own sensor's trip (dV of -5 mV and -41 mV), and the other 28
+give a period sigma/mean of 0.42. Each level has about 30 mV of sigma from the four-high stacks of 0.42/0.15 nfets,
+the two levels do not track each other under mismatch (correlation -0.32), and the nominal dV is 88 mV, so dV spreads
+by 0.5 a side. I_DLS spreads by 0.14 a side and C by 0.0001. This is the second recorded attempt at the row; the first
+cut gave 0.40 over 17 samples. Larger load and sensor stacks, or a larger dV, are the levers.
+
+Review of the rework
+^^^^^^^^^^^^^^^^^^^^
+
+A review of the reworked blocks by whole-macro runs with an ammeter in each block found two faults, listed as RW-1 and
+RW-2 in the design review.
+
+* At fast_hot, 1.8 V the macro drew 32.2 nA (high range) and 27.8 nA (low range) in that review's runs, 26 nA of it in
+  out_drive. rb rises at its limiter's current, stalls near 1 V for over 15 us and dips when sb pulls on it, and the
+  drive's first stage conducts throughout. The drive's own bench, on a clean ramp, gives 1.2 pC an edge.
+* When a node trips, the hold signal of the other side falls the full supply and couples through the 8 um hold
+  switch gates into both nodes (a fell from 0.29 V to 0.06 V at typical, 1.8 V). The kicked node then read as
+  tripped, and G2 was reset for a moment, which put a runt pulse on OUT.
+
 Open
 ----
 
-* The architecture's budgets that the rework misses: dV varies by 22 % over supply against a 10 % target, which
-  costs supply sensitivity; each footer has 1.3 um2 of gate against 16 um2, because a 0.2 um footer of 16 um2 would
-  carry about 30 pA and need a tenfold larger capacitor, which costs period matching; the loop delay by edge is not
-  yet measured.
-* The mismatch bench, the loop-delay chain bench, the layout of the other blocks and of the macro, and the planted
-  faults are not built. signoff/pending lists them.
+* dV varies by 22 % over supply at typical against the architecture's target of 10 %, which costs supply
+  sensitivity.
+* Each footer has 1.3 um2 of gate against a budget of 16 um2. A 0.2 um footer of 16 um2 would carry about 30 pA and
+  need a tenfold larger capacitor. The footer's spread is not the largest term under mismatch (see Matching).
+* The loop delay by edge is not yet measured.
+* The loop-delay chain bench, the layout of the other blocks and of the macro, and the planted faults are not built.
+  signoff/pending lists them, with every row still missed.

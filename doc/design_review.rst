@@ -123,9 +123,10 @@ footer and needs no reset (see the design notes).
    * - FC-4
      - Node capacitance of 28 fF to 30 fF against a C_H of 50 fF.
      - blocks range_ratio at the corners
-     - C_H is 300 fF. The latch and sensor put about 12 fF on a held node at typical, and the extracted bank adds
-       about 12 fF to ground.
-     - dls_latch bench, row latch_node_capacitance; range_bank configuration (extracted)
+     - C_H is 300 fF. A 10 mV step in a scratch version of the dls_latch bench read about 12 fF of latch and
+       sensor on a held node at typical, and the extracted bank adds about 12 fF to ground. The step measurement
+       was not robust at the other corners, so no bench holds C_p yet.
+     - node-capacitance bench (pending); range_bank configuration (extracted)
    * - FC-5
      - Footers of 0.084 um2 spread I_DLS by two and stalled 13 of 30 samples.
      - blocks period_mismatch
@@ -169,3 +170,46 @@ footer and needs no reset (see the design notes).
      - blocks idd_fast_hot
      - OUT edges are under 2 ns at fast_hot.
      - out_drive bench; row idd_fast_hot
+
+Review of the rework
+--------------------
+
+A reviewer who had no part in the rework was given the specification and the reworked netlists only, and worked
+cases through them with whole-macro runs at the corners, an ammeter in each block's supply. The cases run were
+slow_cold at 0.5 V (high range), typical at 0.6 V (low range), fast_hot at 1.8 V (both ranges), typical at 1.8 V, and
+power-up from all nodes at 0 V. The sf and fs crossings, ENABLE falling while running and RANGE changing while running
+were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - RW-1
+     - At fast_hot, 1.8 V the macro drew 32.2 nA (high range) and 27.8 nA (low range), 26 nA of it in out_drive.
+       rb rises at its limiter's current and stalls near 1 V for over 15 us, and the drive's first stage conducts
+       throughout.
+     - blocks idd_fast_hot
+     - Open. rb needs a regenerative edge before the drive, with both branches limited.
+     - osc bench, row idd_fast_hot; out_drive bench on a clean ramp does not show it
+   * - RW-2
+     - When a node trips, the other side's hold signal falls the full supply and couples through the 8 um hold
+       switch gates into both nodes (a from 0.29 V to 0.06 V at typical, 1.8 V). The kicked node reads as tripped,
+       G2 is reset for a moment, and OUT carries a runt pulse.
+     - blocks duty_cycle and supply_sensitivity at 1.8 V
+     - Open. A slower hold edge, smaller hold switches, or hysteresis in G1.
+     - supply_sweep and osc at every corner
+   * - RW-3
+     - dls_hyst has no feedback device, so it has no hysteresis of its own.
+     - risk against the block list of the specification
+     - Open. The hysteretic footer of the first cut locked at 1.8 V (design notes). G2 is the loop's hysteresis.
+     - dls_hyst bench
+   * - RW-4
+     - Loop decks with a coarse time step showed supply current flowing backwards for milliseconds at 1.8 V.
+     - risks a false current figure
+     - The osc bench takes its current over whole periods from the second edge on, with the run control's step.
+     - osc bench, idd rows

@@ -6,9 +6,12 @@ dynamic leakage suppression (DLS) gates, after "A Sub-Leakage pW-Power Hz-Range 
 footer discharges a MIM capacitor, so the period is about 4C(V_AB,H - V_DLS,L)/I_DLS. The macro runs from its supply
 pin with no regulator, bias generator or trim, and a pin selects one of two ranges eight times apart.
 
-This is the first cut: every block is hand-written SPICE on the kit's transistors, simulated as a schematic with
-estimated wire loads. It oscillates at the typical corner in both ranges. The layout, the behavioural model and the
-datasheet are not built yet, and several rows are still open (see Results and signoff/pending).
+Every block is hand-written SPICE on the kit's transistors. The blocks were reworked from the first cut so that the
+held level V_AB,H and the sensor trip V_DLS,L are set by the same pair of devices (zero-bias 0.42/0.2 pfets against
+four-high stacks of 0.42/0.15 nfets), so that corner and supply move both alike. The range bank is drawn, extracted and
+signed off on its own. The other blocks are simulated as schematics with estimated wire loads, and the macro is not
+drawn yet. The behavioural model and the datasheet are not built. Rows still missed are in Results and in
+signoff/pending.
 
 ## Block diagram
 
@@ -17,26 +20,27 @@ datasheet are not built yet, and several rows are still open (see Results and si
                         |
           +-------------+--------------+
           |                            |
-    +-----v------+   ra, rb      +-----v------+   OUT   +-------+
-    | G3/G4 DLS  |<--------------| G2 output  |-------->| inv_1 |
-    | latch      |               | latch      |         | load  |
-    +--+------+--+               +--^------^--+         +-------+
+    +-----v------+   ra, rb      +-----v------+  rb  +-------+  OUT  +-------+
+    | G3/G4 DLS  |<--------------| G2 output  |----->| drive |------>| inv_1 |
+    | latch      |               | latch      |      +-------+       | load  |
+    +--+------+--+               +--^------^--+                      +-------+
        |A     |B                    |sa    |sb
        |      |                 +---+--+ +-+----+
        +------)---------------->| G1a  | | G1b  |<--+
        |      |                 +------+ +------+   |
        |      +-------------------------------------+
-    +--+------+--+        (G1a is reset by rb, G1b by ra)
+    +--+------+--+
     | range bank |<-- RANGE
     +------------+
 ```
 
 | Block | File and ports | Contents |
 |---|---|---|
-| G3/G4 latch | `spice/dls_latch.spice`, `dls_latch ra rb a b vdd vss` | G3a and G3b drive A and B: eight 4/0.15 headers hold a node, four 0.42/0.2 footers at zero gate bias discharge it. G4a and G4b are DLS inverters with input tied to output. |
-| G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in rst out vdd vss` | pull-up nfets at zero gate bias, input nfet, DLS footer for hysteresis, reset from the other side's drive |
-| G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb out en vdd vss` | NOR and OAI latch whose networks end in pfets at zero gate bias, a snap latch set by ra and cleared by rb, one inverter into OUT |
-| Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss` | C_H = 50 fF fixed, 7 C_H and a correction switched by transmission gates that a DLS buffer on RANGE drives, every unit split in mirrored halves |
+| G3/G4 latch | `spice/dls_latch.spice`, `dls_latch ra rb a b ha hb vdd vss` | Each side has a footer of sixteen zero-bias 0.42/0.2 pfets on their own well, switched at vss by ra (rb), a holder of 72 zero-bias 0.42/0.2 pfets switched by two 4/0.15 nfets, a G4 load of four stacked 0.42/0.15 nfets gated by the node, and a limited inverter that makes the hold signal ha = not ra (hb = not rb). |
+| G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss` | four zero-bias 0.42/0.2 pfets against a four-high stack of 0.42/0.15 nfets gated by the node |
+| G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb en vdd vss` | NOR latch, ra = not (sa or rb), rb = not ((sb or ra) and en), each pull-up network limited by one zero-bias 1/0.15 pfet, pull-downs not limited |
+| Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss` | three inverters from rb to OUT, each pull-down limited by a stack of long nfets, the first with a feedback pfet for hysteresis |
+| Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
 | Top level | `spice/rastik.spice`, `rastik enable range out vdd vss` | the block instances and the estimated wire loads |
 
 | Pin | Function |
@@ -48,53 +52,64 @@ datasheet are not built yet, and several rows are still open (see Results and si
 
 ## Results
 
-Figures are from transistor-level schematics with estimated wire loads, and none is from an extracted layout. Each
-names the run that made it. The supply current includes the leakage of the inverter load.
+Figures are from transistor-level schematics with estimated wire loads, except the range bank's own configuration,
+which runs on its extracted layout. The supply current includes the leakage of the inverter load. Rows marked open
+stand in signoff/pending with their reasons.
 
-Run: `signoff run signoff/rastik.toml` (whole, SIGNOFF FAIL before the pending list, SIGNOFF OPEN with it), on the
-schematics. Rows marked open stand in signoff/pending with their reasons.
+Run: `make signoff` (`signoff run` on signoff/range_bank.toml, SIGNOFF PASS, then on signoff/rastik.toml, SIGNOFF FAIL
+before the pending list and SIGNOFF OPEN with it) on the netlists of this revision. Its spec check took 1801 s, most of
+it the slow_cold osc run, which ends at the 30-minute time-out.
 
 | Row | Limit | Typical (tt, 0.6 V, 27 C) | slow_cold (ss, 0.5 V, 0 C) | fast_hot (ff, 1.8 V, 70 C) | State |
 |---|---|---|---|---|---|
-| oscillates_typical | at least 4 cycles | 6 (low), 56 (high) | | | met |
-| oscillates | at least 4 cycles | 6, 56 | stops after 1 edge | does not start | open |
-| freq_low_typical | 1 Hz to 10 Hz | 1.47 Hz | | | met |
-| range_ratio | 7.2 to 8.8 | 8.08 | no value | no value | open |
-| idd_typical | at most 200 pA | 4.4 pA | | | met |
-| idd_fast_hot | at most 20 nA | | | no value | open |
-| supply_sensitivity | at most 30 %/V | no value (stops above 1.2 V) | no value | no value | open |
-| duty_cycle | 40 % to 60 % | 50.0 % to 50.9 % | no value | no value | open |
-| startup | at most 2 periods | 0.004 (low), 0.03 (high) | no value | no value | open |
-| period_mismatch | sigma/mean at most 0.15 | 13 of 30 samples stall | | | open |
+| oscillates_typical | at least 4 cycles | 6 (low), 47 (high) | | | met |
+| oscillates | at least 4 cycles | 6, 47 | time-out | 5, 52 | open |
+| freq_low_typical | 1 Hz to 10 Hz | 3.28 Hz | | | met |
+| range_ratio | 7.2 to 8.8 | 6.95 | time-out | 7.23 | open |
+| idd_typical | at most 200 pA | 15.3 pA | | | met |
+| idd_fast_hot | at most 20 nA | | | 62.9 nA | open |
+| supply_sensitivity | at most 30 %/V | erratic, OUT runts at some toggles | points fail | erratic | open |
+| duty_cycle | 40 % to 60 % | 50.2 %, 51.2 % | time-out | 50.4 %, 51.2 % | open |
+| startup | at most 2 periods | 0.00 (first OUT edge at ENABLE) | time-out | 1.87, 1.51 | open |
+| period_mismatch | sigma/mean at most 0.15 | 0.42 over 28 of 30 samples | | | open |
 | model_agreement | at most 10 % | model not built | | | open |
-| powerup (own row) | at least 4 cycles | 6 | | 0 | open |
-| sensor_reset_1v8 (own row) | at most 0.18 V | 0.030 V | 0.150 V | 0.011 V | met |
-| idd_typical_stretch | at most 100 pA | 4.4 pA | | | stretch, met |
-| supply_sensitivity_stretch | at most 10 %/V | no value | | | stretch |
-| area | stretch, 10,000 um2 | no layout | | | stretch |
+| powerup (own row) | at least 4 cycles | 6 | 6 | 0 | open |
+| idd_typical_stretch | at most 100 pA | 15.3 pA | | | stretch, met |
+| supply_sensitivity_stretch | at most 10 %/V | as above | | | stretch |
+| area | stretch, 10,000 um2 | macro not drawn; range bank 7,701 um2 | | | stretch |
+
+Block rows of the project's own, from the same run:
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| latch_dv_spread | dV spread 0.5 V to 1.8 V at most 30 % | 21.6 % | see dls_latch bench | 144 % | open |
+| sensor_rails | output within 10 % of the rails | 1.5 % | 69 % | 1.2 % | open |
+| output_latch_bistable | at most 10 % from the rails | 0.06 % | 0.29 % | 0.07 % | met |
+| drive_rise_fast_hot, drive_fall_fast_hot | at most 10 ns | | | 0.17 ns, 0.85 ns | met |
+| drive_edge_charge | at most 0.5 pC | | | 3.56 pC | open |
+| drive_rails (0.5 V and 1.8 V) | at most 0.05 V | 7 uV | 10 uV | 87 uV | met |
+
+The dls_latch bench (typical) gives I_DLS of 2.56 pA from 0.5 V to 1.8 V within 0.5 %, V_AB,H of 0.319, 0.338, 0.361
+and 0.389 V and V_DLS,L of 0.247, 0.250, 0.270 and 0.316 V at 0.5, 0.6, 1.2 and 1.8 V. At fast_hot I_DLS is 330 pA
+and at slow_cold 29 fA. The range bank's configuration gives C_H of 308 fF (typical), 350 fF (slow_cold) and 270 fF
+(fast_hot) and a low over high capacitance ratio of 8.29 on its extracted layout, with zero DRC errors and an LVS
+match.
 
 The osc bench at typical (`make`) gives the waveforms below: OUT of both macros after ENABLE, and their supply
 currents as 50 ms means.
 
 ![osc bench at typical](doc/osc_typical.png)
 
-Block figures, from `signoff sim signoff/rastik.toml BENCH --corner CORNER` on the schematics:
-
-| Block bench | Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| dls_latch | I_DLS with the node at 0.2 V | 0.66 pA | 7.8 fA | 85 pA |
-| dls_latch | I_DLS at 1.8 V over I_DLS at 0.5 V | 1.003 | 0.990 | 1.014 |
-| dls_latch | V_AB,H while sourcing I_DLS | 0.250 V | 0.276 V | 0.501 V |
-| dls_hyst | trip level (output reaches 0.2 V), 0.5 V / 0.6 V supply | 0.146 / 0.161 V | 0.182 / 0.200 V | 0.090 / 0.109 V |
-| range_bank | a-b capacitance, low / high range | 1148 / 55 fF | 1318 / 65 fF | 996 / 47 fF |
-| range_bank | leakage of a in the high range | 11 fA | 0.4 fA | 1.0 pA |
-
 ## Use
 
     make          # osc bench at typical: its figures, and build/osc_typical.png of OUT and the supply current
-    make test     # pytest tests of the measurement, then signoff run on every configuration in signoff/, then signoff/pending
+    make layout   # build/gds/range_bank.gds from layout/range_bank.tcl (never committed)
+    make test     # pytest tests of the measurement, the layout, then signoff run on every configuration in signoff/, then signoff/pending
 
-`make plots` copies the plot into doc/ after `make`; the committed doc/osc_typical.png was made that way.
+`make plots` copies the osc plot and the range bank's layout picture into doc/ after `make`; the committed
+doc/osc_typical.png and doc/range_bank_layout.png were made that way.
+
+![range bank layout](doc/range_bank_layout.png)
 
 ## Tools
 
@@ -102,20 +117,20 @@ Block figures, from `signoff sim signoff/rastik.toml BENCH --corner CORNER` on t
 |---|---|
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. |
 | ngspice 45 | every simulation, one thread a run |
-| SKY130 kit (sky130A) under $PDK_ROOT | device models and the sky130_fd_sc_hd cells used as drivers and load |
+| SKY130 kit (sky130A) under $PDK_ROOT | device models, Magic's device generators and the sky130_fd_sc_hd cells used as drivers and load |
+| Magic | layout/range_bank.tcl, in batch |
+| KLayout's Python module ($PYTHON_EXE) | the layout picture (tools/layout_png.py) |
 | tclsh 8.6 | measurement (tools/measure.tcl) and the command benches |
 | python3 with pytest | tests of the measurement; matplotlib for `make` only |
-| make | the two commands |
+| make | the commands above |
 
-.ci/run installs make, Tcl and pytest, checks that ngspice and signoff are present, and runs `make test`.
+.ci/run installs make, Tcl and pytest, checks that ngspice, Magic and signoff are present, and
+runs `make test`.
 
-The whole `signoff run` took 748 s of its spec check on 8 cores in the last run here; the CI time of a clean clone's
-.ci/run is given below.
-
-A clean clone's .ci/run took 866 s on this 8-core machine, against an aim of 30 minutes; its verdict was SIGNOFF OPEN,
-with every failure on the pending list.
+The last whole `make signoff` here took about 31 minutes on 8 cores, most of it the slow_cold osc run, which ends at
+its 30-minute time-out. The aim is 30 minutes for the whole of CI.
 
 ## Documents
 
-doc/design_review.rst holds the review table of the plan and its follow-up. doc/design_notes.rst holds each design
-failure met, with its cause and fix.
+doc/design_review.rst holds the review table of the plan and of the first cut, with the test or run that covers each
+finding. doc/design_notes.rst holds each design failure met, with its cause and fix.
