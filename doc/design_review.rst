@@ -174,8 +174,8 @@ footer and needs no reset (see the design notes).
 Review of the rework
 --------------------
 
-A reviewer who had no part in the rework was given the specification and the reworked netlists only, and worked
-cases through them with whole-macro runs at the corners, an ammeter in each block's supply. The cases run were
+Cases were worked through the reworked netlists with only the specification and the netlists as input, by
+whole-macro runs at the corners with an ammeter in each block's supply. The cases run were
 slow_cold at 0.5 V (high range), typical at 0.6 V (low range), fast_hot at 1.8 V (both ranges), typical at 1.8 V, and
 power-up from all nodes at 0 V. The sf and fs crossings, ENABLE falling while running and RANGE changing while running
 were not run.

@@ -127,10 +127,10 @@ doc/osc_typical.png and doc/range_bank_layout.png were made that way.
 .ci/run installs make, Tcl and pytest, checks that ngspice, Magic and signoff are present, and
 runs `make test`.
 
-The last whole `make signoff` here took about 31 minutes on 8 cores, most of it the slow_cold osc run, which ends at
-its 30-minute time-out. The aim is 30 minutes for the whole of CI.
+A clean clone's .ci/run took 1810 s on this 8-core machine, with the verdict SIGNOFF OPEN (every failure on the
+pending list), most of it the slow_cold osc run, which ends at its 30-minute time-out. The aim is 30 minutes.
 
 ## Documents
 
-doc/design_review.rst holds the review table of the plan and of the first cut, with the test or run that covers each
+doc/design_review.rst holds the review tables of the plan, of the first cut and of the rework, with the test or run that covers each
 finding. doc/design_notes.rst holds each design failure met, with its cause and fix.
