@@ -3,7 +3,7 @@ CONFIG := signoff/rastik.toml
 OSC_RUN := build/signoff/rastik.sim.osc/spec/osc/typical
 PYTHON ?= python3
 
-.PHONY: all osc test pytest signoff layout plots clean
+.PHONY: all osc test pytest signoff layout plots crossings clean
 
 all: osc
 
@@ -28,10 +28,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks, built before sign-off and never committed
-layout: build/gds/range_bank.gds
+layout: build/gds/range_bank.gds build/gds/dls_latch.gds build/gds/dls_hyst.gds build/gds/out_latch.gds
 
-build/gds/range_bank.gds: layout/range_bank.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/range_bank.tcl
+build/gds/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 build/range_bank_layout.png: build/gds/range_bank.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@
@@ -42,6 +42,10 @@ signoff: layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# block benches at the crossings of the specification's ranges, outside CI, one ngspice run at a time
+crossings: layout
+	tclsh tools/crossings.tcl
 
 clean:
 	rm -rf build

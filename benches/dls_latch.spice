@@ -12,7 +12,7 @@ vrun_in run_in 0 {supply}
 xbufrb run_in 0 0 vdd_drive vdd_drive rb sky130_fd_sc_hd__buf_1
 
 * a held while it sources the discharge current, b held at 0.2 V to read that current
-xdut ra rb a b ha hb vdd 0 dls_latch
+xdut ra rb vdd a b vdd 0 dls_latch
 xsensea a sa vdd 0 dls_hyst
 xsenseb b sb vdd 0 dls_hyst
 isink a 0 0

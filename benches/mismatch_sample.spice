@@ -2,7 +2,7 @@
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
 
 * blocks as placed in the macro, low range
-xlatch ra rb a b ha hb vdd 0 dls_latch
+xlatch ra rb vdd a b vdd 0 dls_latch
 xsensea a sa vdd 0 dls_hyst
 xsenseb b sb vdd 0 dls_hyst
 xbank a b range vdd 0 range_bank
@@ -12,8 +12,6 @@ cwa a 0 3f
 cwb b 0 3f
 cwsa sa 0 2.5f
 cwsb sb 0 2.5f
-cwha ha 0 0.5f
-cwhb hb 0 0.5f
 cwra ra 0 1f
 cwrb rb 0 1f
 

@@ -25,7 +25,7 @@ xloadhigh out_high 0 0 vdd_high vdd_high load_high sky130_fd_sc_hd__inv_1
 
 .control
 set supply_node = vdd_low
-set settle_nodes = ( xlow.a xhigh.a )
+set settle_nodes = ( xlow.a xlow.b xhigh.a xhigh.b )
 set count_node = out_low
 set raw_file = osc.raw
 set raw_vectors = "v(enable) v(out_low) v(out_high) i(vdd_low) i(vdd_high)"

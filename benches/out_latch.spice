@@ -14,9 +14,9 @@ vnode_b node_b 0 0.5
 xsensea node_a sa vdd 0 dls_hyst
 xsenseb node_b sb vdd 0 dls_hyst
 
-* latch, with its loads: the g3 switches and hold inverters, and the output drive into inv_1
+* latch, with its loads: the g3 footer and hold switches, and the output drive into inv_1
 xdut sa sb ra rb en vdd 0 out_latch
-xlatch ra rb a b ha hb vdd 0 dls_latch
+xlatch ra rb en a b vdd 0 dls_latch
 ca a 0 300f
 cb b 0 300f
 xdrive rb out vdd 0 out_drive

@@ -4,7 +4,9 @@ echo "gmin = 1e-15"
 echo "abstol = 1e-15"
 
 * preset: ENABLE low until every watched node moves under 5 mV in a window
-* that doubles each time, so the run starts from a settled preset at any corner
+* that doubles each time, so the run starts from a settled preset at any corner.
+* A node that moves more in each longer window is still ramping, so it only
+* counts as quiet once its move shrinks or falls under 0.5 mV.
 let window = 1m
 let settled = 0
 let passes = 0
@@ -14,6 +16,7 @@ foreach node $settle_nodes
   let count = count + 1
 end
 let previous = vector(count + 1) * 0
+let moved = vector(count + 1) + 1
 stop when time > 1m
 tran 1u 1e4 0 10m
 let vsupply = v($supply_node)[length(time) - 1]
@@ -27,9 +30,16 @@ while settled = 0
   let index = 0
   foreach node $settle_nodes
     let now = v($node)[last]
-    if abs(now - previous[index]) > 5m
+    let move = abs(now - previous[index])
+    if move > 5m
       let moving = 1
     end
+    if move > 0.5m
+      if move > 0.75 * moved[index]
+        let moving = 1
+      end
+    end
+    let moved[index] = move
     let previous[index] = now
     let index = index + 1
   end
@@ -56,30 +66,50 @@ while settled = 0
 end
 let tenable = vecmax(time)
 let tprobe = tenable / 50
-let tprobe_limit = 51 * tenable
+let tprobe_limit = 5000 * tenable
 set tenable = "$&tenable"
 set tprobe = "$&tprobe"
 set tprobe_limit = "$&tprobe_limit"
 echo "preset settled, enable at $tenable s"
 destroy all
 
-* first edge after ENABLE: its delay is a loop delay, which follows the corner,
-* so it sets the time step and the time limits of the run
+* first edge after ENABLE: b starts from V_AB,H and discharges by dV, a quarter
+* of the counted output's period, so it sets the time step and the time limits
+* of the run at every corner
+* The watch starts at ENABLE, because an operating point that fails at ss
+* becomes a transient whose first point can already read high. An edge within
+* 20 probe steps is probed again with a step 20 times finer, up to three times.
 alterparam ten = $tenable
-reset
-stop when v($count_node) > $rising
-stop when time > $tprobe_limit
-tran 1u $tprobe_limit 0 $tprobe
-let first = vecmax(time) - $tenable
-if vecmax(v($count_node)) < $rising
-  echo "Error: no edge of $count_node within 50 preset times"
-  quit 1
+set probe = "$tprobe"
+set tries = 0
+while 1
+  reset
+  stop when time > $tenable
+  tran 1u $tprobe_limit 0 $probe
+  delete all
+  stop when v($count_node) > $rising
+  stop when time > $tprobe_limit
+  resume
+  let first = vecmax(time) - $tenable
+  let last = length(time) - 1
+  if v($count_node)[last] < $rising
+    echo "Error: no edge of $count_node within 5000 preset times"
+    quit 1
+  end
+  if first > 20 * $probe
+    break
+  end
+  let count = $tries + 1
+  if count > 3
+    echo "Error: $count_node rose within 20 probe steps of ENABLE at the finest probe"
+    quit 1
+  end
+  let finer = $probe / 20
+  set tries = "$&count"
+  set probe = "$&finer"
+  destroy all
 end
-* a first edge at ENABLE itself (OUT already high) falls back to the preset time
-let tstep = 0.4 * first
-if tstep < $tprobe
-  let tstep = $tprobe
-end
+let tstep = 0.002 * first
 let wait = 2000 * first
 if wait < 50 * $tenable
   let wait = 50 * $tenable

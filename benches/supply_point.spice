@@ -13,7 +13,7 @@ xload out 0 0 vdd_macro vdd_macro load sky130_fd_sc_hd__inv_1
 
 .control
 set supply_node = vdd_macro
-set settle_nodes = ( xmacro.a )
+set settle_nodes = ( xmacro.a xmacro.b )
 set count_node = out
 set raw_file = point.raw
 set raw_vectors = "v(enable) v(out) i(vdd_macro)"

@@ -209,6 +209,12 @@ the two levels do not track each other under mismatch (correlation -0.32), and t
 by 0.5 a side. I_DLS spreads by 0.14 a side and C by 0.0001. This is the second recorded attempt at the row; the first
 cut gave 0.40 over 17 samples. Larger load and sensor stacks, or a larger dV, are the levers.
 
+The third recorded attempt ran on the second rework (eight footer units, hold switch on the clamped holder node). Over
+the same 30 fixed-seed samples at typical, 4 give a held level under their own trip (dV_a of -46 mV in sample 1), so
+they give no period and the row cannot be judged. The level scheme itself is the limit: two four-high stacks of
+minimum nfets, each with about 30 mV of sigma, set a dV near 90 mV. The row stays on the pending list as out of reach
+for this scheme, and larger stacks or a dV set by a ratio of device counts are the next design.
+
 Review of the rework
 ^^^^^^^^^^^^^^^^^^^^
 
@@ -221,6 +227,74 @@ RW-2 in the design review.
 * When a node trips, the hold signal of the other side falls the full supply and couples through the 8 um hold
   switch gates into both nodes (a fell from 0.29 V to 0.06 V at typical, 1.8 V). The kicked node then read as
   tripped, and G2 was reset for a moment, which put a runt pulse on OUT.
+
+Second rework: hold, preset and drive
+-------------------------------------
+
+The faults RW-1 and RW-2 and the slow_cold time-out were traced in scratch runs of the whole macro with a supply of
+its own for each block, then fixed in the blocks below. Figures are from those scratch runs or from the osc bench,
+on schematics.
+
+Hold switch and load
+^^^^^^^^^^^^^^^^^^^^
+
+* The timing capacitor floats between a and b, so a charge on either node moves both of them through only the 15 fF to
+  30 fF that they have to vss. The 8 um nfet hold switch, gated by a full-swing hb, put about 10 fC on b at each
+  release and took both nodes down by 0.23 V at typical, 1.8 V (RW-2). The G4 load now sits on the holder node k, so k
+  is clamped at V_AB,H in both phases, and the hold switch is one 0.42 um pfet gated by ra (rb) itself. Its channel
+  sees only V_AB,H of gate drive when on, whatever the supply, and its well is on k against body effect. The hold
+  inverters and their slow limited edge are gone. The cost is a holder that runs on both sides at once, which doubles
+  its share of the supply current (about 9 nA of the 10 nA at fast_hot, 1.8 V).
+* With a 0.18 um hold switch, a mid-rail rb at slow_cold, 1.8 V (0.35 V) left it leaking as much as the footer drew,
+  and the loop stalled with b at 0.41 V. A 0.5 um switch cured the stall but passed only 0.9 pA with 10 mV across it
+  at typical, under I_DLS, and the macro at typical, 0.6 V toggled around the trip with both nodes low. The switch is
+  0.25 um, which passes 50 pA at typical and 4.7 pA at slow_cold, 0.5 V with 10 mV across it, and leaks 15 fA with a
+  mid-rail gate at slow_cold, 1.8 V.
+* At slow_cold, 0.5 V a holder unit supplies only 0.9 times a footer unit, because its drain sees 0.2 V. With 16
+  footer units against 72 holder units the held node sagged about 20 mV while it fed the other node's discharge
+  through the capacitor. The footer has 8 units. This doubles the holder's margin and the half-period, halves the
+  share of the loop delay, and took the range ratio from 6.96 to 7.38 at typical and from 7.12 to 7.42 at fast_hot.
+  The low range is now 1.56 Hz at typical.
+
+Preset
+^^^^^^
+
+* ENABLE did not preset the macro. The 0.42/0.15 enable nfet in rb's pull-down leaked more at zero gate bias than the
+  limiter sourced, so rb fell with ENABLE low. The enable nfet and its always-on partner on ra's side are 0.5 um.
+* With ENABLE low, b used to discharge to 0 V. After ENABLE, a then reached its trip before b had recovered, and at
+  typical, 0.6 V the macro toggled locally around the trip with both nodes low. ENABLE low now also holds b (an
+  enable pfet beside b's hold switch) and stops b's discharge (an enable nfet in series with b's footer switch), so
+  both nodes start at V_AB,H and the first half-period discharges b by dV. Side a carries matching devices that never
+  switch.
+
+Output drive
+^^^^^^^^^^^^
+
+* rb slides slowly through mid-rail because G2 is ratioed, and the drive's first stage chattered on it. The unlimited
+  hysteresis feedback that stopped the chatter cost 3.56 pC an edge at fast_hot, 1.8 V (RW-1). The drive is now a
+  starved first stage on rb (16 um of zero-bias pfets up, 32 um down, so its trip is low), a Schmitt trigger whose
+  every path to vss runs through the 32-stack of long nfets, and the output stage. The Schmitt trigger's output also
+  shorts the first stage's limiters, so the two stages regenerate together. The out_drive bench at fast_hot gives
+  3.1 ns rising, 1.9 ns falling and 0.48 pC an edge, and the macro draws 10.2 nA at fast_hot, 1.8 V.
+* The starved first stage had 1 um and then 4 um limiters first. Each left its output rising over 2 us to 3 us at
+  fast_hot, during which the Schmitt trigger's crowbar ran at the stack's 0.2 uA (0.6 pC to 0.76 pC an edge).
+* At typical, 0.6 V OUT gave a triple edge at about one toggle in ten in the osc bench. rb fell slowly, b's hold
+  switch began to conduct as rb passed 0.1 V, b recovered above the trip and sb fell before ra had risen, so rb rose
+  again. G2's limiters are four 1/0.15 pfets, so ra rises before b recovers, and the osc bench shows no extra edge.
+
+Benches
+^^^^^^^
+
+* At gmin of 1e-15 the bank's peak node drew 7.5 fA from the higher of a and b at every corner, by the junction gmin
+  of its devices alone. At slow_cold I_DLS is 16 fA, so this sets part of the period there. At gmin 1e-17 the bank
+  draws 0.26 fA at slow_cold, but the slow_cold osc run at that gmin stopped on a time step too small, and with
+  method=gear it had counted 3 of its 14 edges after 20 minutes, so the macro benches stay at 1e-15 and the slow_cold figures carry
+  this error.
+* The preset run control sized its time step from the delay of the first edge after ENABLE, which used to be a loop
+  delay. With the new preset the first edge comes a quarter period after ENABLE, and a step of 0.4 times that delay
+  read the high range 17 % fast at typical. The step is 0.002 times the first edge's delay, and the probe for
+  that edge starts watching at ENABLE, because a failed operating point at slow_cold can read high at its first
+  point.
 
 Open
 ----

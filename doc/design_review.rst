@@ -194,20 +194,37 @@ were not run.
        rb rises at its limiter's current and stalls near 1 V for over 15 us, and the drive's first stage conducts
        throughout.
      - blocks idd_fast_hot
-     - Open. rb needs a regenerative edge before the drive, with both branches limited.
-     - osc bench, row idd_fast_hot; out_drive bench on a clean ramp does not show it
+     - Fixed. The drive starts with a starved stage on rb and a Schmitt trigger whose every path to vss runs
+       through a limiting stack, and the two regenerate together (design notes, output drive). The macro draws
+       10.2 nA at fast_hot, 1.8 V.
+     - osc bench, row idd_fast_hot; out_drive bench, rows drive_edge_charge and drive_rise_fast_hot
    * - RW-2
      - When a node trips, the other side's hold signal falls the full supply and couples through the 8 um hold
        switch gates into both nodes (a from 0.29 V to 0.06 V at typical, 1.8 V). The kicked node reads as tripped,
        G2 is reset for a moment, and OUT carries a runt pulse.
      - blocks duty_cycle and supply_sensitivity at 1.8 V
-     - Open. A slower hold edge, smaller hold switches, or hysteresis in G1.
+     - Fixed. The G4 load sits on the always-clamped holder node, and the hold switch is one 0.42/0.25 pfet gated
+       by ra (rb), whose channel sees only V_AB,H of gate drive. The hold inverters are gone.
      - supply_sweep and osc at every corner
    * - RW-3
      - dls_hyst has no feedback device, so it has no hysteresis of its own.
      - risk against the block list of the specification
      - Open. The hysteretic footer of the first cut locked at 1.8 V (design notes). G2 is the loop's hysteresis.
      - dls_hyst bench
+   * - RW-5
+     - ENABLE low did not hold rb high, since the 0.15 um enable nfet leaked more than the limiter, and the preset
+       left b at 0 V, from which the macro toggled around the trip at typical, 0.6 V.
+     - blocks oscillates and startup
+     - Fixed. 0.5 um enable nfet, and ENABLE low holds b and stops its discharge (design notes, preset).
+     - osc and powerup benches at every corner
+   * - RW-6
+     - At gmin of 1e-15 the range bank's peak node drew 7.5 fA from the higher node through junction gmin alone,
+       half of I_DLS at slow_cold.
+     - falsifies range_ratio at slow_cold
+     - Open. At a gmin of 1e-17 the slow_cold osc run stopped on a time step too small, and with method=gear it
+       had counted 3 of its 14 edges after 20 minutes, so the macro benches stay at 1e-15 and the slow_cold range
+       ratio carries this error.
+     - osc bench at slow_cold
    * - RW-4
      - Loop decks with a coarse time step showed supply current flowing backwards for milliseconds at 1.8 V.
      - risks a false current figure

@@ -1,12 +1,32 @@
 .subckt out_drive in out vdd vss
 
-* first stage, the only load on the slow loop node
-xp1 inverted in upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.2 um, about 0.1 nA off at fast and hot, 1.8 V, for a smaller load on in
-xp1_top upper in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1_hysteresis vss inverted upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drains the pull-up once inverted falls, so in must fall well back before the stage returns
-xn1 inverted in limit1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the loop node can drive under 2 fF
+* first stage, starved, the only load on the slow loop node
+xp0_limit0 upper0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; zero-bias limiter, 16 um, so this stage follows rb over corner and supply and moves inverted fast enough that the next stage's crowbar stays short
+xp0_limit1 upper0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0_limit2 upper0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0_limit3 upper0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0 inverted in upper0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn0 inverted in lower0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn0_limit0 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; zero-bias pfets on their own well, twice the pull-up, so the trip sits low and waits for the output latch to regenerate
+xn0_limit1 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn0_limit2 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn0_limit3 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn0_limit4 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn0_limit5 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn0_limit6 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn0_limit7 vss lower0 lower0 lower0 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0_bypass upper0 buffered vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shorts the limiter once the second stage starts to switch, so the first two stages regenerate and inverted needs a full swing of rb to return
+xn0_bypass lower0 buffered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The 32 long nfets in series cap the crowbar of a slow in near 0.2 uA at fast and hot, 1.8 V.
+* second stage, a Schmitt trigger whose every path to vss runs through the limiting stack
+xp1_top upper inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.2 um, about 0.1 nA off at fast and hot, 1.8 V
+xp1 buffered inverted upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1_feedback limit1_1 buffered upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drains upper while buffered is low, so inverted must fall well back before the stage returns
+xn1 buffered inverted lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1_bottom lower inverted limit1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1_feedback vdd buffered lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lifts lower while buffered is high, so the stage trips late and then regenerates
+
+* The 32 long nfets in series cap the crowbar of a slow edge near 0.2 uA at fast and hot, 1.8 V.
 * Long nfets are used because their low threshold still passes tens of pA at slow and cold, 0.5 V.
 * The stack holds about 1 pF of channel, so it settles over microseconds after each edge at fast and hot.
 xl1_1 limit1_1 vdd limit1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 8 um, as 20 um stopped the operating point at slow and cold
@@ -42,16 +62,11 @@ xl1_30 limit1_30 vdd limit1_31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 
 xl1_31 limit1_31 vdd limit1_32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl1_32 limit1_32 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second stage, limited near 1.8 uA
-xp2 buffered inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.25 um holds its off leakage near 20 pA at fast and hot, 1.8 V
-xn2 buffered inverted limit2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xl2_1 limit2_1 vdd limit2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4 in series, its input edge is already tens of ns
+* output stage, limited near 1.8 uA
+xp2 out buffered vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.25 um holds its off leakage near 20 pA at fast and hot, 1.8 V, and still moves OUT in under 1 ns into one inv_1
+xn2 out buffered limit2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xl2_1 limit2_1 vdd limit2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4 in series, its input edge is already tens of ns at fast and hot
 xl2_2 limit2_2 vdd limit2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2_3 limit2_3 vdd limit2_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2_4 limit2_4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* output inverter
-xp3 out buffered vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as p2, still under 1 ns into the load
-xn3 out buffered limit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xl3 limit3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 14 uA at fast and hot, out still falls in under 1 ns
 .ends out_drive

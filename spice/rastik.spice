@@ -1,5 +1,5 @@
 .subckt rastik enable range out vdd vss
-xlatch ra rb a b ha hb vdd vss dls_latch
+xlatch ra rb enable a b vdd vss dls_latch
 xsensea a sa vdd vss dls_hyst
 xsenseb b sb vdd vss dls_hyst
 xoutput sa sb ra rb enable vdd vss out_latch
@@ -13,6 +13,4 @@ cwsa sa vss 0.5f
 cwsb sb vss 0.5f
 cwra ra vss 1f
 cwrb rb vss 1f
-cwha ha vss 0.5f
-cwhb hb vss 0.5f
 .ends rastik

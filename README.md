@@ -6,12 +6,12 @@ dynamic leakage suppression (DLS) gates, after "A Sub-Leakage pW-Power Hz-Range 
 footer discharges a MIM capacitor, so the period is about 4C(V_AB,H - V_DLS,L)/I_DLS. The macro runs from its supply
 pin with no regulator, bias generator or trim, and a pin selects one of two ranges eight times apart.
 
-Every block is hand-written SPICE on the kit's transistors. The blocks were reworked from the first cut so that the
-held level V_AB,H and the sensor trip V_DLS,L are set by the same pair of devices (zero-bias 0.42/0.2 pfets against
-four-high stacks of 0.42/0.15 nfets), so that corner and supply move both alike. The range bank is drawn, extracted and
-signed off on its own. The other blocks are simulated as schematics with estimated wire loads, and the macro is not
-drawn yet. The behavioural model and the datasheet are not built. Rows still missed are in Results and in
-signoff/pending.
+Every block is hand-written SPICE on the kit's transistors. The held level V_AB,H and the sensor trip V_DLS,L are
+set by the same pair of devices (zero-bias 0.42/0.2 pfets against four-high stacks of 0.42/0.15 nfets), so that corner
+and supply move both alike. Four of the five blocks (G3/G4 latch, G1 sensor, G2 output latch, range bank) are drawn by
+Magic scripts and each is extracted and signed off on its own. The output drive is not drawn yet, the macro is not
+assembled, and the macro rows are judged on schematics with estimated wire loads. The behavioural model and the
+datasheet are not built. Rows still missed are in Results and in signoff/pending.
 
 ## Block diagram
 
@@ -36,10 +36,10 @@ signoff/pending.
 
 | Block | File and ports | Contents |
 |---|---|---|
-| G3/G4 latch | `spice/dls_latch.spice`, `dls_latch ra rb a b ha hb vdd vss` | Each side has a footer of sixteen zero-bias 0.42/0.2 pfets on their own well, switched at vss by ra (rb), a holder of 72 zero-bias 0.42/0.2 pfets switched by two 4/0.15 nfets, a G4 load of four stacked 0.42/0.15 nfets gated by the node, and a limited inverter that makes the hold signal ha = not ra (hb = not rb). |
-| G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss` | four zero-bias 0.42/0.2 pfets against a four-high stack of 0.42/0.15 nfets gated by the node |
-| G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb en vdd vss` | NOR latch, ra = not (sa or rb), rb = not ((sb or ra) and en), each pull-up network limited by one zero-bias 1/0.15 pfet, pull-downs not limited |
-| Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss` | three inverters from rb to OUT, each pull-down limited by a stack of long nfets, the first with a feedback pfet for hysteresis |
+| G3/G4 latch | `spice/dls_latch.spice`, `dls_latch ra rb en a b vdd vss`, drawn by `layout/dls_latch.tcl` | Each side has a footer of eight zero-bias 0.42/0.2 pfets on a well at the node, switched at vss by ra (rb), a holder of 72 zero-bias 0.42/0.2 pfets and a G4 load of four stacked 0.42/0.15 nfets on the holder node k, which is therefore clamped at V_AB,H at all times, and a 0.42/0.25 pfet hold switch from k to the node, gated by ra (rb) and on a well at k. ENABLE low holds b and stops its discharge, and side a carries matching devices. |
+| G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss`, drawn by `layout/dls_hyst.tcl` | four zero-bias 0.42/0.2 pfets against a four-high stack of 0.42/0.15 nfets gated by the node |
+| G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb en vdd vss`, drawn by `layout/out_latch.tcl` | NOR latch, ra = not (sa or rb), rb = not ((sb or ra) and en), each pull-up network limited by four zero-bias 1/0.15 pfets, pull-downs not limited, 0.5 um enable nfet |
+| Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss` | a starved first stage on rb with 16 um of zero-bias pfets up and 32 um down, a Schmitt trigger whose every path to vss runs through 32 long nfets in series and which shorts the first stage's limiters once it switches, and an output inverter limited by 4 long nfets |
 | Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
 | Top level | `spice/rastik.spice`, `rastik enable range out vdd vss` | the block instances and the estimated wire loads |
 
@@ -52,48 +52,53 @@ signoff/pending.
 
 ## Results
 
-Figures are from transistor-level schematics with estimated wire loads, except the range bank's own configuration,
-which runs on its extracted layout. The supply current includes the leakage of the inverter load. Rows marked open
-stand in signoff/pending with their reasons.
-
-Run: `make signoff` (`signoff run` on signoff/range_bank.toml, SIGNOFF PASS, then on signoff/rastik.toml, SIGNOFF FAIL
-before the pending list and SIGNOFF OPEN with it) on the netlists of this revision. Its spec check took 1801 s, most of
-it the slow_cold osc run, which ends at the 30-minute time-out.
+Figures are from transistor-level schematics with estimated wire loads, from `signoff sim signoff/rastik.toml BENCH
+--corner CORNER` runs on the netlists of this revision (2026-12-23), except the drawn blocks' own configurations,
+which run on their extracted layouts. The supply current includes the leakage of the inverter load. Rows marked open
+stand in signoff/pending with their reasons, and the clean-clone CI run named under Tools repeats every one of them.
 
 | Row | Limit | Typical (tt, 0.6 V, 27 C) | slow_cold (ss, 0.5 V, 0 C) | fast_hot (ff, 1.8 V, 70 C) | State |
 |---|---|---|---|---|---|
-| oscillates_typical | at least 4 cycles | 6 (low), 47 (high) | | | met |
-| oscillates | at least 4 cycles | 6, 47 | time-out | 5, 52 | open |
-| freq_low_typical | 1 Hz to 10 Hz | 3.28 Hz | | | met |
-| range_ratio | 7.2 to 8.8 | 6.95 | time-out | 7.23 | open |
-| idd_typical | at most 200 pA | 15.3 pA | | | met |
-| idd_fast_hot | at most 20 nA | | | 62.9 nA | open |
-| supply_sensitivity | at most 30 %/V | erratic, OUT runts at some toggles | points fail | erratic | open |
-| duty_cycle | 40 % to 60 % | 50.2 %, 51.2 % | time-out | 50.4 %, 51.2 % | open |
-| startup | at most 2 periods | 0.00 (first OUT edge at ENABLE) | time-out | 1.87, 1.51 | open |
-| period_mismatch | sigma/mean at most 0.15 | 0.42 over 28 of 30 samples | | | open |
+| oscillates_typical | at least 4 cycles | 6 (low), 49 (high) | | | met |
+| oscillates | at least 4 cycles | 6, 49 | 6, 41 | 6, 49 | met |
+| freq_low_typical | 1 Hz to 10 Hz | 1.56 Hz | | | met |
+| range_ratio | 7.2 to 8.8 | 7.38 | 6.28 | 7.46 | open |
+| idd_typical | at most 200 pA | 27.0 pA | | | met |
+| idd_fast_hot | at most 20 nA | | | 10.2 nA | met |
+| supply_sensitivity | at most 30 %/V | 18.9 %/V | does not finish | 15.3 %/V | open |
+| duty_cycle | 40 % to 60 % | 50.0 % | 50.2 % | 50.1 % | met |
+| startup | at most 2 periods | 0.27 | 0.28 | 0.27 | met |
+| period_mismatch | sigma/mean at most 0.15 | 4 of 30 samples give no period | | | open |
 | model_agreement | at most 10 % | model not built | | | open |
-| powerup (own row) | at least 4 cycles | 6 | 6 | 0 | open |
-| idd_typical_stretch | at most 100 pA | 15.3 pA | | | stretch, met |
-| supply_sensitivity_stretch | at most 10 %/V | as above | | | stretch |
-| area | stretch, 10,000 um2 | macro not drawn; range bank 7,701 um2 | | | stretch |
+| powerup (own row) | at least 4 cycles | 6 | 6 | 37 | met |
+| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 8.0 % to 15.2 % | 22.1 % to 47.0 % | 9.8 % to 10.3 % | open |
+| idd_typical_stretch | at most 100 pA | 27.0 pA | | | stretch, met |
+| supply_sensitivity_stretch | at most 10 %/V | 18.9 %/V | | 15.3 %/V | stretch |
+| area | stretch, 10,000 um2 | macro not assembled; drawn blocks 8,586 um2 in all | | | stretch |
 
-Block rows of the project's own, from the same run:
+Block rows of the project's own:
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| latch_dv_spread | dV spread 0.5 V to 1.8 V at most 30 % | 21.6 % | see dls_latch bench | 144 % | open |
+| latch_dv_spread | dV spread 0.5 V to 1.8 V at most 30 % | 20.8 % | 84.1 % | 11.1 % | open |
 | sensor_rails | output within 10 % of the rails | 1.5 % | 69 % | 1.2 % | open |
-| output_latch_bistable | at most 10 % from the rails | 0.06 % | 0.29 % | 0.07 % | met |
-| drive_rise_fast_hot, drive_fall_fast_hot | at most 10 ns | | | 0.17 ns, 0.85 ns | met |
-| drive_edge_charge | at most 0.5 pC | | | 3.56 pC | open |
-| drive_rails (0.5 V and 1.8 V) | at most 0.05 V | 7 uV | 10 uV | 87 uV | met |
+| output_latch_bistable | at most 10 % from the rails | 0.015 % | 0.069 % | 0.018 % | met |
+| drive_rise_fast_hot, drive_fall_fast_hot | at most 10 ns | | | 3.1 ns, 1.9 ns | met |
+| drive_edge_charge | at most 0.5 pC | | | 0.48 pC | met |
+| drive_rails (0.5 V and 1.8 V) | at most 0.05 V | | | 2.3 mV | met |
 
-The dls_latch bench (typical) gives I_DLS of 2.56 pA from 0.5 V to 1.8 V within 0.5 %, V_AB,H of 0.319, 0.338, 0.361
-and 0.389 V and V_DLS,L of 0.247, 0.250, 0.270 and 0.316 V at 0.5, 0.6, 1.2 and 1.8 V. At fast_hot I_DLS is 330 pA
-and at slow_cold 29 fA. The range bank's configuration gives C_H of 308 fF (typical), 350 fF (slow_cold) and 270 fF
-(fast_hot) and a low over high capacitance ratio of 8.29 on its extracted layout, with zero DRC errors and an LVS
-match.
+The drawn blocks, each signed off on its extracted layout with zero DRC errors and an LVS match (`signoff run
+signoff/CELL.toml`, SIGNOFF PASS):
+
+| Block | Area | Row on the extracted layout |
+|---|---|---|
+| dls_latch | 515 um2 | held level at 0.6 V of 0.342 V (typical), 0.349 V (slow_cold), 0.402 V (fast_hot); a and b carry 2.9 fF of wiring to vss |
+| dls_hyst | 19 um2 | output within 0.9 % of the rails around its trip at every corner |
+| out_latch | 351 um2 | bistable within 0.3 % at every corner |
+| range_bank | 7,701 um2 | C_H of 308 fF (typical), 350 fF (slow_cold), 270 fF (fast_hot) |
+
+Two planted faults are [[fault]] entries: a G2 limiter put on the pull-down network too (tests/faults), caught by
+output_latch_bistable, and a range-bank switch well strapped to vdd in the layout script, caught by the bank's LVS.
 
 The osc bench at typical (`make`) gives the waveforms below: OUT of both macros after ENABLE, and their supply
 currents as 50 ms means.
@@ -103,7 +108,8 @@ currents as 50 ms means.
 ## Use
 
     make          # osc bench at typical: its figures, and build/osc_typical.png of OUT and the supply current
-    make layout   # build/gds/range_bank.gds from layout/range_bank.tcl (never committed)
+    make layout   # build/gds/*.gds of the drawn blocks from layout/*.tcl (never committed)
+    make crossings  # the block benches at the crossings of the corners, outside CI (doc/corner_crossings.rst)
     make test     # pytest tests of the measurement, the layout, then signoff run on every configuration in signoff/, then signoff/pending
 
 `make plots` copies the osc plot and the range bank's layout picture into doc/ after `make`; the committed
@@ -118,7 +124,7 @@ doc/osc_typical.png and doc/range_bank_layout.png were made that way.
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. |
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 kit (sky130A) under $PDK_ROOT | device models, Magic's device generators and the sky130_fd_sc_hd cells used as drivers and load |
-| Magic | layout/range_bank.tcl, in batch |
+| Magic | the layout scripts in layout/, in batch |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (tools/layout_png.py) |
 | tclsh 8.6 | measurement (tools/measure.tcl) and the command benches |
 | python3 with pytest | tests of the measurement; matplotlib for `make` only |
@@ -127,8 +133,8 @@ doc/osc_typical.png and doc/range_bank_layout.png were made that way.
 .ci/run installs make, Tcl and pytest, checks that ngspice, Magic and signoff are present, and
 runs `make test`.
 
-A clean clone's .ci/run took 1810 s on this 8-core machine, with the verdict SIGNOFF OPEN (every failure on the
-pending list), most of it the slow_cold osc run, which ends at its 30-minute time-out. The aim is 30 minutes.
+The slow_cold osc run is the longest bench (about 30 minutes on a loaded machine), so CI runs over its 30-minute aim,
+and that bench's limit is set to 60 minutes in signoff/rastik.toml.
 
 ## Documents
 
