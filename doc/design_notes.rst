@@ -299,10 +299,14 @@ Benches
 Open
 ----
 
-* dV varies by 22 % over supply at typical against the architecture's target of 10 %, which costs supply
-  sensitivity.
-* Each footer has 1.3 um2 of gate against a budget of 16 um2. A 0.2 um footer of 16 um2 would carry about 30 pA and
-  need a tenfold larger capacitor. The footer's spread is not the largest term under mismatch (see Matching).
-* The loop delay by edge is not yet measured.
-* The loop-delay chain bench, the layout of the other blocks and of the macro, and the planted faults are not built.
-  signoff/pending lists them, with every row still missed.
+* The supply sweep still reads single points 20 % to 50 % high (typical, low range at 0.8, 1.2 and 1.8 V and high
+  range at 1.0 V, in the clean-clone CI run of commit db71380), which are extra OUT edges at one toggle. The four G2
+  limiters removed them from the osc bench at typical, 0.6 V but not at every supply. The race between G2's
+  regeneration and the recovery of the just-held node is the likely cause and is not yet mended.
+* The loop delay of the sensor output and the first G2 gate is 8 % to 47 % of the high-range half-period
+  (loop_delay bench), against a budget of 3 %. The range ratio meets its row at typical and fast_hot only with the
+  bank's correction capacitor, and misses at slow_cold (6.28).
+* dV still spreads by 84 % at slow_cold, where GIDL of the sensor pull-ups lifts the trip read at 0.2 V.
+* Each footer has 0.67 um2 of gate against a budget of 16 um2.
+* The macro is not assembled, out_drive is not drawn, and the node-capacitance bench is not built. signoff/pending
+  lists them, with every row still missed.

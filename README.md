@@ -52,28 +52,28 @@ datasheet are not built. Rows still missed are in Results and in signoff/pending
 
 ## Results
 
-Figures are from transistor-level schematics with estimated wire loads, from `signoff sim signoff/rastik.toml BENCH
---corner CORNER` runs on the netlists of this revision (2026-12-23), except the drawn blocks' own configurations,
-which run on their extracted layouts. The supply current includes the leakage of the inverter load. Rows marked open
-stand in signoff/pending with their reasons, and the clean-clone CI run named under Tools repeats every one of them.
+Figures are from the clean-clone run of .ci/run on commit db71380 (`make test`, 1570 s, SIGNOFF PASS for each drawn
+block and SIGNOFF OPEN for signoff/rastik.toml), on transistor-level schematics with estimated wire loads, except the
+drawn blocks' own configurations, which run on their extracted layouts. The supply current includes the leakage of
+the inverter load. Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Typical (tt, 0.6 V, 27 C) | slow_cold (ss, 0.5 V, 0 C) | fast_hot (ff, 1.8 V, 70 C) | State |
 |---|---|---|---|---|---|
 | oscillates_typical | at least 4 cycles | 6 (low), 49 (high) | | | met |
-| oscillates | at least 4 cycles | 6, 49 | 6, 41 | 6, 49 | met |
+| oscillates | at least 4 cycles | 6, 49 | 6, 41 | 6, 48 | met |
 | freq_low_typical | 1 Hz to 10 Hz | 1.56 Hz | | | met |
-| range_ratio | 7.2 to 8.8 | 7.38 | 6.28 | 7.46 | open |
+| range_ratio | 7.2 to 8.8 | 7.38 | 6.28 | 7.80 | open |
 | idd_typical | at most 200 pA | 27.0 pA | | | met |
-| idd_fast_hot | at most 20 nA | | | 10.2 nA | met |
-| supply_sensitivity | at most 30 %/V | 18.9 %/V | does not finish | 15.3 %/V | open |
+| idd_fast_hot | at most 20 nA | | | 10.1 nA | met |
+| supply_sensitivity | at most 30 %/V | 42.5 %/V (low), 38.3 %/V (high) | 122 %/V, 151 %/V | 15.3 %/V, 15.0 %/V | open, extra OUT edges at some supply points |
 | duty_cycle | 40 % to 60 % | 50.0 % | 50.2 % | 50.1 % | met |
-| startup | at most 2 periods | 0.27 | 0.28 | 0.27 | met |
+| startup | at most 2 periods | 0.27 | 0.28 | 0.0001 | met |
 | period_mismatch | sigma/mean at most 0.15 | 4 of 30 samples give no period | | | open |
 | model_agreement | at most 10 % | model not built | | | open |
 | powerup (own row) | at least 4 cycles | 6 | 6 | 37 | met |
 | loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 8.0 % to 15.2 % | 22.1 % to 47.0 % | 9.8 % to 10.3 % | open |
 | idd_typical_stretch | at most 100 pA | 27.0 pA | | | stretch, met |
-| supply_sensitivity_stretch | at most 10 %/V | 18.9 %/V | | 15.3 %/V | stretch |
+| supply_sensitivity_stretch | at most 10 %/V | 42.5 %/V | 151 %/V | 15.3 %/V | stretch |
 | area | stretch, 10,000 um2 | macro not assembled; drawn blocks 8,586 um2 in all | | | stretch |
 
 Block rows of the project's own:
@@ -133,8 +133,9 @@ doc/osc_typical.png and doc/range_bank_layout.png were made that way.
 .ci/run installs make, Tcl and pytest, checks that ngspice, Magic and signoff are present, and
 runs `make test`.
 
-The slow_cold osc run is the longest bench (about 30 minutes on a loaded machine), so CI runs over its 30-minute aim,
-and that bench's limit is set to 60 minutes in signoff/rastik.toml.
+A clean clone's .ci/run of commit db71380 took 1570 s on this 8-core machine, within the 30-minute aim. The slow_cold
+osc run is the longest bench, and its limit is set to 60 minutes in signoff/rastik.toml because it took about 30
+minutes on a loaded machine.
 
 ## Documents
 
