@@ -1,7 +1,13 @@
 # Magic layout of the hysteretic sensor G1. A macro script sets layout_library before
 # sourcing this file, so that only the procedures are defined, and then calls dls_hyst::draw.
 
+if {![namespace exists ::layout]} {
+    source [file join [file dirname [info script]] common.tcl]
+}
+
 namespace eval dls_hyst {
+    namespace import ::layout::*
+
     # pull-up fingers: out, vdd, out, vdd, out with every gate at vdd
     variable pull_width 0.42
     variable pull_length 0.2
@@ -21,115 +27,22 @@ namespace eval dls_hyst {
     variable out_y 1.25
 }
 
-# geometry helpers
-
-proc dls_hyst::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc dls_hyst::rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc dls_hyst::square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc dls_hyst::vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc dls_hyst::horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc dls_hyst::via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc dls_hyst::place {cell x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
-
-# device cells from the kit generator, with their contacts measured from the drawing
+# device cells from the kit generator
 
 proc dls_hyst::device_cell {type w l gate_side} {
     variable fingers
     variable finger_pitch_length
-    set name [string map {. p} "dls_hyst_${type}_w${w}_l${l}_${gate_side}"]
-    if {[lsearch [cellname list allcells] $name] >= 0} {
-        return $name
-    }
-    load $name
-    box 0 0 0 0
-    set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $fingers
-    dict set parameters min_allc 0
-    dict set parameters min_effl $finger_pitch_length
-    dict set parameters topc [expr {$gate_side eq "top"}]
-    dict set parameters botc [expr {$gate_side eq "bottom"}]
-    dict set parameters viagt 100
-    sky130::sky130_fd_pr__${type}_01v8_draw $parameters
-    return $name
+    return [layout::device_cell dls_hyst_${type}_w${w}_l${l}_${gate_side} ${type}_01v8 [dict create \
+        w $w l $l nf $fingers \
+        min_allc 0 min_effl $finger_pitch_length \
+        topc [expr {$gate_side eq "top"}] botc [expr {$gate_side eq "bottom"}] viagt 100]]
 }
 
-proc dls_hyst::bounds {cell layer} {
-    load $cell
-    box -100um -100um 100um 100um
-    select clear
-    select area $layer
-    set values [select bbox]
-    select clear
-    return [lmap value $values {expr {$value * 0.005}}]
-}
-
-# Pin offsets from the cell centre: strip and finger x, the y of the diffusion and poly
-# contacts, the half height of the strip metal, and the centre line of the tap ring.
-proc dls_hyst::pins {cell type} {
-    variable fingers
-    set diffusion [bounds $cell [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]]
-    set poly [bounds $cell polycont]
-    set ring [bounds $cell [expr {$type eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]]
-    lassign $diffusion left bottom right top
-    set first [expr {$left + 0.085}]
-    set pitch [expr {($right - $left - 0.17) / $fingers}]
-    set strips {}
-    for {set index 0} {$index <= $fingers} {incr index} {
-        lappend strips [expr {$first + $index * $pitch}]
-    }
-    set gates {}
-    for {set index 0} {$index < $fingers} {incr index} {
-        lappend gates [expr {$first + ($index + 0.5) * $pitch}]
-    }
-    return [dict create \
-        strips $strips \
-        gates $gates \
-        strip_y [expr {($bottom + $top) / 2.0}] \
-        strip_half [expr {($top - $bottom) / 2.0 + 0.06}] \
-        gate_y [expr {([lindex $poly 1] + [lindex $poly 3]) / 2.0}] \
-        ring_top [expr {[lindex $ring 3] - 0.085}] \
-        ring_right [expr {[lindex $ring 2] - 0.085}]]
-}
-
-# port labels on metal in the top cell
+# port labels on metal in the top cell, on a box inside the drawn metal
 
 proc dls_hyst::label_port {name layer x1 y1 x2 y2 index} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make $index
+    label_box $name $layer $index
 }
 
 proc dls_hyst::draw {} {
@@ -139,11 +52,12 @@ proc dls_hyst::draw {} {
     variable input_length
     variable pull_y
     variable out_y
+    variable fingers
 
     set pull [device_cell pfet $pull_width $pull_length top]
     set input [device_cell nfet $input_width $input_length bottom]
-    set pull_pins [pins $pull pfet]
-    set input_pins [pins $input nfet]
+    set pull_pins [pins $pull pfet $fingers]
+    set input_pins [pins $input nfet $fingers]
 
     load dls_hyst
     place $pull 0 $pull_y
@@ -160,7 +74,7 @@ proc dls_hyst::draw {} {
         }
         set drains [list [lindex $strips 0] [lindex $strips 2] [lindex $strips 4]]
         foreach x $drains {
-            via1 $x [expr {$pull_y + $strip_y}]
+            via via1 $x [expr {$pull_y + $strip_y}]
             vertical m2 $x [expr {$pull_y + $strip_y}] $out_y 0.2
         }
         set vdd_y [expr {$pull_y + $ring_top}]
@@ -175,7 +89,7 @@ proc dls_hyst::draw {} {
         horizontal m1 $in_y $in_left $in_right 0.23
         vertical m1 [lindex $strips end] $strip_y $ring_top 0.23
         set out_x [lindex $strips 0]
-        via1 $out_x $strip_y
+        via via1 $out_x $strip_y
         vertical m2 $out_x $strip_y $out_y 0.2
         set vss_y $ring_top
         set vss_x $ring_right
@@ -196,9 +110,6 @@ proc dls_hyst::draw {} {
 
 if {![info exists layout_library]} {
     dls_hyst::draw
-    file mkdir build/gds
-    load dls_hyst
-    select top cell
-    gds write build/gds/dls_hyst.gds
+    layout::write_gds dls_hyst
     quit -noprompt
 }

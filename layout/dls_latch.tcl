@@ -1,7 +1,13 @@
 # Magic layout of the G3/G4 latch. A macro script sets layout_library before sourcing this
 # file, so that only the procedures are defined, and then calls dls_latch::draw.
 
+if {![namespace exists ::layout]} {
+    source [file join [file dirname [info script]] common.tcl]
+}
+
 namespace eval dls_latch {
+    namespace import ::layout::grid ::layout::rect ::layout::label_port
+
     # Side a is drawn left of the axis and side b is its mirror image. Positions along a row
     # are distances outward from the axis.
 
@@ -27,61 +33,31 @@ namespace eval dls_latch {
     variable track_width 0.4
 }
 
-# geometry helpers
+# geometry on one side, given outward from the axis
 
-proc dls_latch::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc dls_latch::rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# rectangles on one side, given outward from the axis
-proc dls_latch::side_rect {layer u1 y1 u2 y2} {
+proc dls_latch::at {u} {
     variable side
-    rect $layer [expr {$side * $u1}] $y1 [expr {$side * $u2}] $y2
+    return [expr {$side * $u}]
+}
+
+proc dls_latch::side_rect {layer u1 y1 u2 y2} {
+    rect $layer [at $u1] $y1 [at $u2] $y2
 }
 
 proc dls_latch::square {layer u y size} {
-    set half [expr {$size / 2.0}]
-    side_rect $layer [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
+    layout::square $layer [at $u] $y $size
 }
 
 proc dls_latch::vertical {layer u y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    side_rect $layer [expr {$u - $half}] $y1 [expr {$u + $half}] $y2
+    layout::vertical $layer [at $u] $y1 $y2 $width
 }
 
 proc dls_latch::horizontal {layer y u1 u2 width} {
-    set half [expr {$width / 2.0}]
-    side_rect $layer $u1 [expr {$y - $half}] $u2 [expr {$y + $half}]
+    layout::horizontal $layer $y [at $u1] [at $u2] $width
 }
 
-# The pads give every via the wider enclosure on all sides.
 proc dls_latch::via {name u y} {
-    switch $name {
-        mcon {
-            square li $u $y 0.17
-            square m1 $u $y 0.29
-            square mcon $u $y 0.17
-        }
-        via1 {
-            square m1 $u $y 0.32
-            square m2 $u $y 0.32
-            square via1 $u $y 0.26
-        }
-        via2 {
-            square m2 $u $y 0.37
-            square m3 $u $y 0.37
-            square via2 $u $y 0.28
-        }
-    }
+    layout::via $name [at $u] $y
 }
 
 # A gate contact sits 0.16 um from the diffusion pads, so its via 1 is moved away from the
@@ -98,31 +74,14 @@ proc dls_latch::gate_via {u y direction} {
 
 proc dls_latch::place {cell u y} {
     variable side
-    set x [expr {$side * $u}]
-    box ${x}um ${y}um ${x}um ${y}um
-    if {$side < 0} {
-        getcell $cell h child 0 0
-    } else {
-        getcell $cell child 0 0
-    }
+    layout::place $cell [at $u] $y [expr {$side < 0 ? "h" : ""}]
 }
 
 # device cells from the kit generators
 
 proc dls_latch::device_cell {type w l fingers} {
-    set name [string map {. p} "dls_latch_${type}_w${w}_l${l}_f${fingers}"]
-    if {[lsearch [cellname list allcells] $name] >= 0} {
-        return $name
-    }
-    load $name
-    box 0 0 0 0
-    set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $fingers
-    dict set parameters viagate 0
-    sky130::sky130_fd_pr__${type}_01v8_draw $parameters
-    return $name
+    return [layout::device_cell dls_latch_${type}_w${w}_l${l}_f${fingers} ${type}_01v8 \
+        [dict create w $w l $l nf $fingers viagate 0]]
 }
 
 # Offsets of the kit's drawing of a fingered transistor with w = 0.42: finger pitch, gate
@@ -260,10 +219,7 @@ proc dls_latch::draw_side {side_sign enable_net} {
     set ring_bottom [expr {$y - $ring_y}]
     vertical m1 $u $y $ring_bottom 0.23
     via mcon $u $ring_bottom
-    via via1 $u $ring_bottom
-    set vss_track [dict get $track_y vss]
-    vertical m2 $u $ring_bottom $vss_track 0.2
-    via via2 $u $vss_track
+    layout::riser [at $u] $ring_bottom [dict get $track_y vss]
 
     set ka_end [diffusion $center $pitch 6 6]
     horizontal li [expr {$y + $contact_y}] [expr {[gate $center $pitch 6 4] - 0.165}] [expr {$ka_end + 0.085}] 0.17
@@ -295,10 +251,7 @@ proc dls_latch::draw_side {side_sign enable_net} {
     set vdd_u [expr {$center - $ring_x + 0.45}]
     set vdd_y [expr {$top_row + $ring_y}]
     via mcon $vdd_u $vdd_y
-    via via1 $vdd_u $vdd_y
-    set vdd_track [dict get $track_y vdd]
-    vertical m2 $vdd_u $vdd_y $vdd_track 0.2
-    via via2 $vdd_u $vdd_track
+    layout::riser [at $vdd_u] $vdd_y [dict get $track_y vdd]
 
     # columns on metal 2
     vertical m2 $enable_column $enable_top $enable_track 0.2
@@ -306,14 +259,6 @@ proc dls_latch::draw_side {side_sign enable_net} {
     vertical m2 $hold_column $ka_top $ka_bottom 0.2
 
     return [dict create ra_u $ra_u a_u $a_tap_u a_y $a_y]
-}
-
-# port labels on metal in the top cell
-
-proc dls_latch::label_port {name layer x y index} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $name c $layer
-    port make $index
 }
 
 proc dls_latch::draw {} {
@@ -355,9 +300,6 @@ proc dls_latch::draw {} {
 
 if {![info exists layout_library]} {
     dls_latch::draw
-    file mkdir build/gds
-    load dls_latch
-    select top cell
-    gds write build/gds/dls_latch.gds
+    layout::write_gds dls_latch
     quit -noprompt
 }

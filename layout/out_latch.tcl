@@ -1,7 +1,13 @@
 # Magic layout of the output latch G2. A macro script sets layout_library before sourcing
 # this file, so that only the procedures are defined, and then calls out_latch::draw.
 
+if {![namespace exists ::layout]} {
+    source [file join [file dirname [info script]] common.tcl]
+}
+
 namespace eval out_latch {
+    namespace import ::layout::*
+
     # zero-bias limiter of each pull-up network, drawn as fingers of one device
     variable limiter_units 4
     variable limiter_width 1
@@ -11,6 +17,9 @@ namespace eval out_latch {
     # the channel. Gates are then routed up and diffusions down without crossing.
     variable finger_pitch_length 0.3
     variable gate_to_contact 0.32
+
+    # The via 1 pads are narrow across the strips, which sit 0.44 um apart in a single finger.
+    variable via1_width 0.26
 
     # transistors, left to right: name, type, w, l, diffusion strips, gates, body
     # Strips and gates alternate, so a device of n gates has n + 1 strips.
@@ -36,121 +45,15 @@ namespace eval out_latch {
     variable ports {sa upper 1 sb upper 2 ra upper 3 rb upper 4 en upper 5 vdd lower 6 vss lower 7}
 }
 
-# geometry helpers
-
-proc out_latch::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc out_latch::rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc out_latch::square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc out_latch::vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc out_latch::horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# The via1 pads are narrow across the strips, which sit 0.44 um apart in a single finger.
-proc out_latch::via {name x y} {
-    switch $name {
-        via1 {
-            rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            square via1 $x $y 0.26
-        }
-        via2 {
-            square m2 $x $y 0.37
-            square m3 $x $y 0.37
-            square via2 $x $y 0.28
-        }
-    }
-}
-
-proc out_latch::place {cell x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
-
-# device cells from the kit generator, with their contacts measured from the drawing
+# device cells from the kit generator
 
 proc out_latch::device_cell {type w l fingers} {
     variable finger_pitch_length
     variable gate_to_contact
-    set name [string map {. p} "out_latch_${type}_w${w}_l${l}_nf${fingers}"]
-    if {[lsearch [cellname list allcells] $name] >= 0} {
-        return $name
-    }
-    load $name
-    box 0 0 0 0
-    set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $fingers
-    dict set parameters min_allc 0
-    dict set parameters min_effl $finger_pitch_length
-    dict set parameters gate_to_polycont $gate_to_contact
-    dict set parameters topc 1
-    dict set parameters botc 0
-    dict set parameters viagb 100
-    sky130::sky130_fd_pr__${type}_01v8_draw $parameters
-    return $name
-}
-
-proc out_latch::bounds {cell layer} {
-    load $cell
-    box -100um -100um 100um 100um
-    select clear
-    select area $layer
-    set values [select bbox]
-    select clear
-    return [lmap value $values {expr {$value * 0.005}}]
-}
-
-# Pin offsets from the cell centre: strip and finger x, the y of the diffusion and poly
-# contacts, the centre line of the tap ring and the cell's outline.
-proc out_latch::pins {cell type fingers} {
-    set diffusion [bounds $cell [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]]
-    set poly [bounds $cell polycont]
-    set ring [bounds $cell [expr {$type eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]]
-    lassign $diffusion left bottom right top
-    set first [expr {$left + 0.085}]
-    set pitch [expr {($right - $left - 0.17) / $fingers}]
-    set strips {}
-    for {set index 0} {$index <= $fingers} {incr index} {
-        lappend strips [expr {$first + $index * $pitch}]
-    }
-    set gates {}
-    for {set index 0} {$index < $fingers} {incr index} {
-        lappend gates [expr {$first + ($index + 0.5) * $pitch}]
-    }
-    load $cell
-    select top cell
-    set outline [lmap value [box values] {expr {$value * 0.005}}]
-    return [dict create \
-        strips $strips \
-        gates $gates \
-        strip_y [expr {($bottom + $top) / 2.0}] \
-        gate_y [expr {([lindex $poly 1] + [lindex $poly 3]) / 2.0}] \
-        ring_bottom [expr {[lindex $ring 1] + 0.085}] \
-        ring_top [expr {[lindex $ring 3] - 0.085}] \
-        left [lindex $outline 0] \
-        right [lindex $outline 2]]
+    return [layout::device_cell out_latch_${type}_w${w}_l${l}_nf${fingers} ${type}_01v8 [dict create \
+        w $w l $l nf $fingers \
+        min_allc 0 min_effl $finger_pitch_length gate_to_polycont $gate_to_contact \
+        topc 1 botc 0 viagb 100]]
 }
 
 # the full row: the limiters outside, mirrored about the enable nfets
@@ -176,14 +79,6 @@ proc out_latch::row {} {
         [list limit_b pfet $limiter_width $limiter_length $strips_b $gates vdd]]
 }
 
-# port labels on metal in the top cell
-
-proc out_latch::label_port {name layer x y index} {
-    square $layer $x $y 0.3
-    label $name c $layer
-    port make $index
-}
-
 proc out_latch::draw {} {
     variable transistor_gap
     variable upper_nets
@@ -192,6 +87,7 @@ proc out_latch::draw {} {
     variable track_width
     variable channel_gap
     variable ports
+    variable via1_width
 
     set devices [row]
 
@@ -247,46 +143,25 @@ proc out_latch::draw {} {
         set strip_y [dict get $pins strip_y]
         set ring_bottom [dict get $pins ring_bottom]
         foreach net $gates pin_x [dict get $pins gates] {
-            set track_y [dict get $upper_track $net]
             set pin_x [expr {$center + $pin_x}]
-            via via1 $pin_x $gate_y
-            vertical m2 $pin_x $gate_y $track_y 0.2
-            via via2 $pin_x $track_y
+            riser $pin_x $gate_y [dict get $upper_track $net] $via1_width
             dict lappend upper_pins $net $pin_x
         }
         foreach net $strips pin_x [dict get $pins strips] {
             if {[dict get $uses $net] < 2} {
                 continue
             }
-            set track_y [dict get $lower_track $net]
             set pin_x [expr {$center + $pin_x}]
-            via via1 $pin_x $strip_y
-            vertical m2 $pin_x $strip_y $track_y 0.2
-            via via2 $pin_x $track_y
+            riser $pin_x $strip_y [dict get $lower_track $net] $via1_width
             dict lappend lower_pins $net $pin_x
         }
         set well_x [expr {$center + [lindex [dict get $pins strips] end] + 0.45}]
-        set track_y [dict get $lower_track $body]
-        via via1 $well_x $ring_bottom
-        vertical m2 $well_x $ring_bottom $track_y 0.2
-        via via2 $well_x $track_y
+        riser $well_x $ring_bottom [dict get $lower_track $body] $via1_width
         dict lappend lower_pins $body $well_x
     }
 
     # nets in both channels are joined past the last transistor
-    set x [expr {$row_right + 0.5}]
-    foreach net $upper_nets {
-        if {[dict exists $lower_track $net]} {
-            set top [dict get $upper_track $net]
-            set bottom [dict get $lower_track $net]
-            vertical m2 $x $bottom $top 0.2
-            via via2 $x $top
-            via via2 $x $bottom
-            dict lappend upper_pins $net $x
-            dict lappend lower_pins $net $x
-            set x [expr {$x + $track_pitch}]
-        }
-    }
+    join_channels [expr {$row_right + 0.5}] $upper_nets $upper_track $lower_track $track_pitch upper_pins lower_pins
 
     # channel tracks on metal 3
     set track_start [dict create]
@@ -329,9 +204,6 @@ proc out_latch::draw {} {
 
 if {![info exists layout_library]} {
     out_latch::draw
-    file mkdir build/gds
-    load out_latch
-    select top cell
-    gds write build/gds/out_latch.gds
+    layout::write_gds out_latch
     quit -noprompt
 }

@@ -1,7 +1,13 @@
 # Magic layout of the range bank. A macro script sets layout_library before sourcing this
 # file, so that only the procedures are defined, and then calls range_bank::draw.
 
+if {![namespace exists ::layout]} {
+    source [file join [file dirname [info script]] common.tcl]
+}
+
 namespace eval range_bank {
+    namespace import ::layout::*
+
     variable unit_side 8.5
     variable correction_side 2.9
 
@@ -55,98 +61,20 @@ namespace eval range_bank {
     variable track_width 0.4
 }
 
-# geometry helpers
-
-proc range_bank::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc range_bank::rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc range_bank::square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc range_bank::vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc range_bank::horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# The pads give every via the wider enclosure on all sides.
-proc range_bank::via {name x y} {
-    switch $name {
-        via1 {
-            square m1 $x $y 0.32
-            square m2 $x $y 0.32
-            square via1 $x $y 0.26
-        }
-        via2 {
-            square m2 $x $y 0.37
-            square m3 $x $y 0.37
-            square via2 $x $y 0.28
-        }
-        via3 {
-            square m3 $x $y 0.38
-            square m4 $x $y 0.38
-            square via3 $x $y 0.32
-        }
-        via4 {
-            square m4 $x $y 1.18
-            square m5 $x $y 1.42
-            square via4 $x $y 1.18
-        }
-    }
-}
-
-proc range_bank::place {cell x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
-
 # device cells from the kit generators
 
 proc range_bank::device_cell {type w l} {
     variable contact_cover
-    set name [string map {. p} "range_bank_${type}_w${w}_l${l}"]
-    if {[lsearch [cellname list allcells] $name] >= 0} {
-        return $name
-    }
-    load $name
-    box 0 0 0 0
+    set name range_bank_${type}_w${w}_l${l}
     if {$type eq "mim"} {
-        set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set parameters w $w
-        dict set parameters l $l
-        dict set parameters ccov $contact_cover
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
-    } else {
-        set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-        dict set parameters w $w
-        dict set parameters l $l
-        dict set parameters viagb 100
-        sky130::sky130_fd_pr__${type}_01v8_draw $parameters
+        return [layout::device_cell $name cap_mim_m3_1 [dict create w $w l $l ccov $contact_cover]]
     }
-    return $name
+    return [layout::device_cell $name ${type}_01v8 [dict create w $w l $l viagb 100]]
 }
 
 proc range_bank::cell_width {name} {
-    load $name
-    select top cell
-    set bounds [box values]
-    return [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]
+    lassign [outline $name] left bottom right top
+    return [expr {$right - $left}]
 }
 
 # Offsets of the kit's MIM drawing from its centre: the plate contact sits left of centre
@@ -369,36 +297,18 @@ proc range_bank::draw_transistors {row_y upper_y lower_y} {
 
         foreach net [list $left $right] side {-1 1} {
             set pin_x [expr {$x + $side * $diffusion_x}]
-            via via1 $pin_x $row_y
-            set track_y [dict get $upper_track $net]
-            vertical m2 $pin_x $row_y $track_y 0.2
-            via via2 $pin_x $track_y
+            riser $pin_x $row_y [dict get $upper_track $net]
             dict lappend upper_pins $net $pin_x
         }
         foreach net [list $gate $body] pin_x [list $x [expr {$x + $ring_x}]] pin_y [list $gate_y $ring_y] {
-            via via1 $pin_x [expr {$row_y + $pin_y}]
-            set track_y [dict get $lower_track $net]
-            vertical m2 $pin_x [expr {$row_y + $pin_y}] $track_y 0.2
-            via via2 $pin_x $track_y
+            riser $pin_x [expr {$row_y + $pin_y}] [dict get $lower_track $net]
             dict lappend lower_pins $net $pin_x
         }
         set x [expr {$x + $width / 2.0 + $transistor_gap}]
     }
 
     # nets in both channels are joined past the last transistor
-    set x [expr {$x + 0.5}]
-    foreach net $lower_nets {
-        if {[dict exists $upper_track $net]} {
-            set top [dict get $upper_track $net]
-            set bottom [dict get $lower_track $net]
-            vertical m2 $x $bottom $top 0.2
-            via via2 $x $top
-            via via2 $x $bottom
-            dict lappend upper_pins $net $x
-            dict lappend lower_pins $net $x
-            set x [expr {$x + $track_pitch}]
-        }
-    }
+    join_channels [expr {$x + 0.5}] $lower_nets $upper_track $lower_track $track_pitch upper_pins lower_pins
 
     # capacitor nets come down on metal 4
     dict for {net pieces} $drops {
@@ -421,14 +331,6 @@ proc range_bank::draw_transistors {row_y upper_y lower_y} {
     }
 
     return [list $upper_track $lower_track]
-}
-
-# port labels on metal in the top cell
-
-proc range_bank::label_port {name layer x y index} {
-    square $layer $x $y 0.3
-    label $name c $layer
-    port make $index
 }
 
 proc range_bank::draw {} {
@@ -464,9 +366,6 @@ proc range_bank::draw {} {
 
 if {![info exists layout_library]} {
     range_bank::draw
-    file mkdir build/gds
-    load range_bank
-    select top cell
-    gds write build/gds/range_bank.gds
+    layout::write_gds range_bank
     quit -noprompt
 }
