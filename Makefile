@@ -28,9 +28,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks, built before sign-off and never committed
-layout: build/gds/range_bank.gds build/gds/dls_latch.gds build/gds/dls_hyst.gds build/gds/out_latch.gds
+layout: build/gds/range_bank.gds build/gds/dls_latch.gds build/gds/dls_hyst.gds build/gds/out_latch.gds build/gds/out_drive.gds
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 build/range_bank_layout.png: build/gds/range_bank.gds tools/layout_png.py
