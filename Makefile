@@ -28,13 +28,25 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks, built before sign-off and never committed
-layout: build/gds/range_bank.gds build/gds/dls_latch.gds build/gds/dls_hyst.gds build/gds/out_latch.gds build/gds/out_drive.gds
+layout: build/gds/range_bank.gds build/gds/dls_latch.gds build/gds/dls_hyst.gds build/gds/out_latch.gds \
+	build/gds/out_drive.gds build/gds/rastik.gds
 
+# Magic exits cleanly after a script error, so the old GDS is removed first and a failed
+# script leaves none for sign-off to judge.
 build/gds/%.gds: layout/%.tcl layout/common.tcl
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	test -f $@
+
+# the macro script draws every block again from its own script
+build/gds/rastik.gds: layout/range_bank.tcl layout/dls_latch.tcl layout/dls_hyst.tcl layout/out_latch.tcl \
+	layout/out_drive.tcl
 
 build/range_bank_layout.png: build/gds/range_bank.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@
+
+build/rastik_layout.png: build/gds/rastik.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@ --width 480 --height 800
 
 signoff: layout
 	@for config in signoff/*.toml; do \

@@ -118,15 +118,20 @@ set tstep = "$&tstep"
 set wait = "$&wait"
 destroy all
 
-* run: fourteen edges of the counted output; each must come within the longer
-* of 20 times the last interval and 2000 times the first edge's delay
+* run: fourteen edges of the counted output, or count_edges where the deck sets
+* it; each must come within the longer of 20 times the last interval and 2000
+* times the first edge's delay
+set edges_wanted = 14
+if $?count_edges
+  set edges_wanted = $count_edges
+end
 reset
 stop when time > $tenable
 tran 1u 1e6 0 $tstep
 let edges = 0
 let previous = $tenable
 let interval = 0
-while edges < 14
+while edges < $edges_wanted
   let deadline = vecmax(time) + $wait
   if 20 * interval > $wait
     let deadline = vecmax(time) + 20 * interval

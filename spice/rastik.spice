@@ -5,12 +5,4 @@ xsenseb b sb vdd vss dls_hyst
 xoutput sa sb ra rb enable vdd vss out_latch
 xdrive rb out vdd vss out_drive
 xbank a b range vdd vss range_bank
-
-* estimated wire loads, until the macro is drawn
-cwa a vss 3f
-cwb b vss 3f
-cwsa sa vss 0.5f
-cwsb sb vss 0.5f
-cwra ra vss 1f
-cwrb rb vss 1f
 .ends rastik

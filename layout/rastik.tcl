@@ -1,0 +1,306 @@
+# Magic layout of the rastik macro. The sensors and the G3/G4 latch sit under the range
+# bank's a and b pins and are drawn mirrored about the line between them, so that a and b
+# carry short and equal wiring, well away from OUT and the output drive's input.
+
+set layout_library 1
+set layout_dir [file dirname [info script]]
+foreach block {common range_bank dls_latch dls_hyst out_latch out_drive} {
+    source [file join $layout_dir $block.tcl]
+}
+
+namespace eval rastik {
+    namespace import ::layout::*
+
+    # The bank's a and b pins (its xpeak diffusions) lie either side of this line. Side a is
+    # drawn left of it and side b is its mirror image.
+    variable axis 26.32
+
+    # block origins; the bank is placed at the origin
+    variable sensor_offset 7.85
+    variable sensor_y -36.48
+    variable latch_y -39.235
+    variable out_latch_x 13.38
+    variable out_latch_y -61.405
+    variable out_drive_x 47.925
+    variable out_drive_y -67.61
+
+    # a and b: the bank pin, the sensor input and the latch pin, outward from the axis
+    variable column_offset 10.15
+    variable bank_tap_y -23.2
+    variable switch_offset 9.95
+    variable latch_pin_y -38.195
+
+    # sensor outputs, dropped onto the nearest sa and sb pins of the output latch
+    variable sense_offset 4.63
+    variable sense_tracks {-59.665 -58.965}
+
+    # sensor supplies, from the bank's lower channel just above
+    variable sensor_vdd_offset 5.95
+    variable sensor_vss_offset 9.55
+
+    # channel tracks of the blocks as placed
+    variable bank_tracks {vss -31.65 vdd -32.45 range -30.85}
+    variable bank_vdd_start 20.07
+    variable bank_vdd_end 57.16
+    variable bank_vss_end 56.36
+    variable bank_range_start 18.99
+    variable latch_tracks {vss -43.735 ra -44.535 en -45.335 vdd -46.135}
+    variable latch_left 11.82
+    variable out_latch_tracks {vdd -56.165 en -56.865 rb -57.565 ra -65.945 vss -67.345}
+    variable out_latch_vdd_start 14.36
+    variable out_latch_ra_start 19.125
+    variable out_latch_en_pin 34.69
+
+    # Output drive pins in its own frame, before it is turned on its side: points on its in,
+    # out and vss tracks, and the ends of its two vdd tracks at the cell's edge.
+    variable drive_pins {
+        in {10.0 3.24} out {16.61 -7.44} vss {17.11 -10.24} vdd_upper {34.76 6.04} vdd_lower {34.76 -9.54}
+    }
+
+    # columns on metal 4
+    variable vdd_x 10.8
+    variable vss_x 11.5
+    variable ra_x 12.4
+    variable vss_column_x 25.785
+    variable en_x 39.57
+    variable rb_x 40.3
+
+    # macro edges that carry the pins
+    variable left -11.0
+    variable bottom -68.89
+}
+
+# x of a point given outward from the axis on one side, -1 for a and 1 for b
+proc rastik::side_x {side offset} {
+    variable axis
+    return [expr {$axis + $side * $offset}]
+}
+
+# a pin of the output drive as placed, turned a quarter anticlockwise
+proc rastik::drive_pin {name} {
+    variable drive_pins
+    variable out_drive_x
+    variable out_drive_y
+    lassign [dict get $drive_pins $name] x y
+    return [list [expr {$out_drive_x - $y}] [expr {$out_drive_y + $x}]]
+}
+
+# A lone metal 3 pad between via 2 and via 3 is drawn at 0.5 um for the minimum area.
+proc rastik::stack {x y} {
+    via via2 $x $y
+    square m3 $x $y 0.5
+    via via3 $x $y
+}
+
+# a or b with its sensor
+
+proc rastik::draw_side {side} {
+    variable sensor_offset
+    variable sensor_y
+    variable column_offset
+    variable bank_tap_y
+    variable switch_offset
+    variable latch_pin_y
+    variable sense_offset
+    variable sense_tracks
+    variable sensor_vdd_offset
+    variable sensor_vss_offset
+    variable bank_tracks
+
+    # bank pin down to the sensor input, then into the latch pin
+    set column [side_x $side $column_offset]
+    set input_y [expr {$sensor_y - 0.33}]
+    stack $column $bank_tap_y
+    vertical m4 $column $bank_tap_y $input_y 0.3
+    stack $column $input_y
+    via via1 $column $input_y
+    horizontal m1 $input_y $column [side_x $side [expr {$sensor_offset + 1.03}]] 0.23
+    vertical m2 $column $input_y $latch_pin_y 0.2
+    horizontal m2 $latch_pin_y $column [side_x $side $switch_offset] 0.2
+
+    # sensor output down to the output latch
+    set sense_x [side_x $side $sense_offset]
+    set out_x [side_x $side [expr {$sensor_offset - 1.13}]]
+    set out_y [expr {$sensor_y + 1.25}]
+    set track_y [lindex $sense_tracks [expr {$side > 0}]]
+    via via2 $out_x $out_y
+    horizontal m3 $out_y $out_x $sense_x 0.3
+    via via3 $sense_x $out_y
+    vertical m4 $sense_x $out_y $track_y 0.3
+    via via3 $sense_x $track_y
+
+    # supplies: vdd from the pull-up's metal 1, vss from the input stack's ring
+    set tracks [dict create {*}$bank_tracks]
+    set vdd_x [side_x $side $sensor_vdd_offset]
+    set vdd_y [expr {$sensor_y + 3.2}]
+    rect m1 [side_x $side [expr {$sensor_offset - 1.5}]] [expr {$vdd_y - 0.16}] \
+        [side_x $side [expr {$sensor_vdd_offset - 0.16}]] [expr {$vdd_y + 0.16}]
+    via via1 $vdd_x $vdd_y
+    vertical m2 $vdd_x $vdd_y [dict get $tracks vdd] 0.2
+    via via2 $vdd_x [dict get $tracks vdd]
+
+    set vss_x [side_x $side $sensor_vss_offset]
+    set vss_y [expr {$sensor_y + 0.86}]
+    via via1 $vss_x $vss_y
+    vertical m2 $vss_x $vss_y [dict get $tracks vss] 0.2
+    via via2 $vss_x [dict get $tracks vss]
+}
+
+# nets between the blocks below the sensors
+
+proc rastik::draw_links {} {
+    variable latch_tracks
+    variable out_latch_tracks
+    variable out_latch_ra_start
+    variable out_latch_en_pin
+    variable ra_x
+    variable vss_column_x
+    variable en_x
+    variable rb_x
+    variable bottom
+
+    set latch [dict create {*}$latch_tracks]
+    set output [dict create {*}$out_latch_tracks]
+
+    # ra from the output latch's lower channel up the left side to the latch
+    set top [dict get $latch ra]
+    set end [dict get $output ra]
+    via via3 $ra_x $top
+    vertical m4 $ra_x $top $end 0.3
+    via via3 $ra_x $end
+    horizontal m3 $end $ra_x $out_latch_ra_start 0.3
+
+    # rb from the latch down to the output latch and across to the output drive
+    set top [dict get $latch ra]
+    set end [dict get $output rb]
+    set in_x [lindex [drive_pin in] 0]
+    via via3 $rb_x $top
+    vertical m4 $rb_x $top $end 0.3
+    via via3 $rb_x $end
+    horizontal m4 $end $rb_x $in_x 0.3
+    via via3 $in_x $end
+
+    # enable from the latch to the output latch and on to the bottom edge
+    set top [dict get $latch en]
+    set track_y [dict get $output en]
+    via via3 $en_x $top
+    vertical m4 $en_x $top $bottom 0.3
+    via via3 $en_x $track_y
+    horizontal m3 $track_y $out_latch_en_pin $en_x 0.3
+
+    # out to the bottom edge
+    lassign [drive_pin out] out_x out_y
+    via via3 $out_x $out_y
+    vertical m4 $out_x $out_y $bottom 0.3
+
+    # vss of the output latch from the latch, near the axis
+    set top [dict get $latch vss]
+    set end [dict get $output vss]
+    via via3 $vss_column_x $top
+    vertical m4 $vss_column_x $top $end 0.3
+    via via3 $vss_column_x $end
+}
+
+# supplies: straps down the left side, and the output drive from the bank's lower channel
+
+proc rastik::draw_supplies {} {
+    variable bank_tracks
+    variable bank_vdd_start
+    variable bank_vdd_end
+    variable bank_vss_end
+    variable latch_tracks
+    variable latch_left
+    variable out_latch_tracks
+    variable out_latch_vdd_start
+    variable vdd_x
+    variable vss_x
+    variable bottom
+
+    set bank [dict create {*}$bank_tracks]
+    set latch [dict create {*}$latch_tracks]
+    set bank_vdd [dict get $bank vdd]
+    set bank_vss [dict get $bank vss]
+
+    # The bank's lower vdd track starts right of sensor a, so it is carried over to the strap.
+    horizontal m3 $bank_vdd [expr {$vdd_x - 0.19}] $bank_vdd_start 0.4
+    via via3 $vdd_x $bank_vdd
+    vertical m4 $vdd_x $bank_vdd $bottom 0.3
+    via via3 $vss_x $bank_vss
+    vertical m4 $vss_x $bank_vss $bottom 0.3
+
+    foreach {net strap} [list vss $vss_x vdd $vdd_x] {
+        set y [dict get $latch $net]
+        horizontal m3 $y [expr {$strap - 0.19}] $latch_left 0.4
+        via via3 $strap $y
+    }
+    set y [dict get $out_latch_tracks vdd]
+    horizontal m3 $y [expr {$vdd_x - 0.19}] $out_latch_vdd_start 0.3
+    via via3 $vdd_x $y
+
+    # Both vdd tracks of the output drive end under the bank's lower vdd track, which is
+    # carried on over the second, as the gaps would be under the spacing rule.
+    foreach pin {vdd_upper vdd_lower} {
+        lassign [drive_pin $pin] x y
+        vertical m3 $x $y $bank_vdd 0.3
+    }
+    horizontal m3 $bank_vdd $bank_vdd_end [expr {$x + 0.15}] 0.4
+    lassign [drive_pin vss] x y
+    horizontal m3 $bank_vss $bank_vss_end [expr {$x + 0.19}] 0.4
+    via via3 $x $bank_vss
+    vertical m4 $x $bank_vss $y 0.3
+    via via3 $x $y
+}
+
+proc rastik::draw {} {
+    variable axis
+    variable sensor_offset
+    variable sensor_y
+    variable latch_y
+    variable out_latch_x
+    variable out_latch_y
+    variable out_drive_x
+    variable out_drive_y
+    variable bank_tracks
+    variable bank_range_start
+    variable en_x
+    variable vdd_x
+    variable vss_x
+    variable left
+    variable bottom
+
+    range_bank::draw
+    dls_latch::draw
+    dls_hyst::draw
+    out_latch::draw
+    out_drive::draw
+
+    load rastik
+    place range_bank 0 0
+    place dls_latch $axis $latch_y
+    place dls_hyst [side_x -1 $sensor_offset] $sensor_y
+    place dls_hyst [side_x 1 $sensor_offset] $sensor_y h
+    place out_latch $out_latch_x $out_latch_y
+    place out_drive $out_drive_x $out_drive_y 270
+
+    foreach side {-1 1} {
+        draw_side $side
+    }
+    draw_links
+    draw_supplies
+
+    # range out of the bank's lower channel to the left edge
+    set range_y [dict get $bank_tracks range]
+    horizontal m3 $range_y $left $bank_range_start 0.3
+
+    # macro ports, in the schematic's order
+    set pin_y [expr {$bottom + 0.15}]
+    label_port enable m4 $en_x $pin_y 1
+    label_port range m3 [expr {$left + 0.15}] $range_y 2
+    label_port out m4 [lindex [drive_pin out] 0] $pin_y 3
+    label_port vdd m4 $vdd_x $pin_y 4
+    label_port vss m4 $vss_x $pin_y 5
+}
+
+rastik::draw
+layout::write_gds rastik
+quit -noprompt
