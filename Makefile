@@ -38,7 +38,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	test -f $@
 
-# the macro script draws every block again from its own script
+# the macro script sources every block script and draws the blocks again
 build/gds/rastik.gds: layout/range_bank.tcl layout/dls_latch.tcl layout/dls_hyst.tcl layout/out_latch.tcl \
 	layout/out_drive.tcl
 
