@@ -1,7 +1,11 @@
 rastik loop_delay: loop edges from the real ramps of a and b, against the high-range half-period
-.include $ROOT/spice/rastik.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* gear integration, because trapezoidal ringing at the long steps between edges gave single-point
+* glitches on the output drive that counted as OUT edges
+* reltol of 3e-4 and more operating-point steps, because without them the operating point failed
+* at ss, and the transient operating point that ngspice puts in its place left the held node with
+* a current error for the whole run
+.option gmin=1e-15 abstol=1e-15 reltol=3e-4 method=gear itl1=1000 gminsteps=100 srcsteps=100
 
 vsupply vdd 0 {vdd}
 vdrive vdd_drive 0 {vdd}

@@ -1,6 +1,7 @@
 rastik macro osc: the drawn macro in the high range, started by ENABLE after a settled preset
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* gear integration and reltol as in the osc bench's decks
+.option gmin=1e-15 abstol=1e-15 reltol=3e-4 method=gear itl1=1000 gminsteps=100 srcsteps=100
 .param ten=1e6
 
 vdd_macro vdd_macro 0 {vdd}

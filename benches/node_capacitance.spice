@@ -1,5 +1,4 @@
 rastik node_capacitance: capacitance between a and b, and node capacitance of a and b, in the preset of each range
-.include $ROOT/spice/rastik.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * reltol stays at its default, because with 1e-4 the operating point at ss and 0 C does
 * not converge and falls back to a transient one that leaves a and b near 0.07 V.
@@ -27,12 +26,12 @@ xloadhigh out_high 0 0 vdd_high vdd_high load_high sky130_fd_sc_hd__inv_1
 * probes on a, b and the hold nodes
 iprobe_low_a 0 xlow.a dc 0 ac 0
 iprobe_low_b 0 xlow.b dc 0 ac 0
-iprobe_low_ka 0 xlow.xlatch.ka dc 0 ac 0
-iprobe_low_kb 0 xlow.xlatch.kb dc 0 ac 0
+iprobe_low_ka 0 xlow.xlatch_ka dc 0 ac 0
+iprobe_low_kb 0 xlow.xlatch_kb dc 0 ac 0
 iprobe_high_a 0 xhigh.a dc 0 ac 0
 iprobe_high_b 0 xhigh.b dc 0 ac 0
-iprobe_high_ka 0 xhigh.xlatch.ka dc 0 ac 0
-iprobe_high_kb 0 xhigh.xlatch.kb dc 0 ac 0
+iprobe_high_ka 0 xhigh.xlatch_ka dc 0 ac 0
+iprobe_high_kb 0 xhigh.xlatch_kb dc 0 ac 0
 
 .control
 set num_threads=1
@@ -82,8 +81,8 @@ let omega = 2 * pi * real(frequency)
 foreach range $ranges
   set na = x{$range}.a
   set nb = x{$range}.b
-  set nk = x{$range}.xlatch.ka
-  set nl = x{$range}.xlatch.kb
+  set nk = x{$range}.xlatch_ka
+  set nl = x{$range}.xlatch_kb
   let zaa = {$ac_a}.v($na)
   let zba = {$ac_a}.v($nb)
   let zka = {$ac_a}.v($nk)

@@ -14,17 +14,14 @@ set vdd $env(SIGNOFF_VDD)
 if {![string is double -strict $vdd] || ![measure::finite $vdd] || $vdd <= 0} {
     stop "SIGNOFF_VDD must be a positive number of volts, not $vdd"
 }
-set path [file join $env(SIGNOFF_DIR) osc.raw]
 
-if {[catch {measure::read_raw $path {v(enable) v(out_low) v(out_high) i(vdd_low) i(vdd_high)}} trace]} {
-    stop $trace
-}
-
-# both ranges
+# one run for each range, written by tools/osc.tcl
 set failures {}
 foreach range {low high} {
+    set path [file join $env(SIGNOFF_DIR) $range point.raw]
     try {
-        set figures($range) [measure::oscillation $trace $vdd v(out_$range) i(vdd_$range) v(enable)]
+        set trace [measure::read_raw $path {v(enable) v(out) i(vdd_macro)}]
+        set figures($range) [measure::oscillation $trace $vdd v(out) i(vdd_macro) v(enable)]
         set cycles($range) [dict get $figures($range) full_cycles]
     } trap {MEASURE CYCLES} {message details} {
         set cycles($range) [lindex [dict get $details -errorcode] 2]

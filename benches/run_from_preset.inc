@@ -109,7 +109,7 @@ while 1
   set probe = "$&finer"
   destroy all
 end
-let tstep = 0.002 * first
+let tstep = 0.01 * first
 let wait = 2000 * first
 if wait < 50 * $tenable
   let wait = 50 * $tenable

@@ -1,5 +1,10 @@
 * one macro in one range at one supply, written into each point's deck by the supply sweep
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4
+* gear integration, because trapezoidal ringing at the long steps between edges gave single-point
+* glitches on the output drive that counted as OUT edges
+* reltol of 3e-4 and more operating-point steps, because without them the operating point failed
+* at ss, and the transient operating point that ngspice puts in its place left the held node with
+* a current error for the whole run
+.option gmin=1e-15 abstol=1e-15 reltol=3e-4 method=gear itl1=1000 gminsteps=100 srcsteps=100
 .param ten=1e6
 
 vdd_macro vdd_macro 0 {supply}

@@ -296,13 +296,25 @@ Benches
   that edge starts watching at ENABLE, because a failed operating point at slow_cold can read high at its first
   point.
 
+* The supply sweep read single points 20 % to 50 % high (typical, low range at 0.8, 1.2 and 1.8 V and high range at
+  1.0 V, in the clean-clone CI run of commit db71380). These were not extra loop toggles. A scratch run at typical,
+  0.8 V with every loop node saved showed G2 latching cleanly, and OUT and the drive's inner node dropping for one
+  accepted time point, with the inner node at -0.33 V, followed by alternating steps of 0.5 mV: trapezoidal ringing at
+  the long time steps between edges. The macro decks now use method=gear. The same point then gave 14 clean edges, and
+  the supply sweep reads 8.2 %/V (low range) and 3.0 %/V (high range) at typical and 14.9 %/V and 5.0 %/V at
+  fast_hot. A run costs about 30 % more time.
+* At slow_cold the supply sweep read 0.154 Hz in the high range at 0.5 V and 1.2 V but 0.29 Hz to 0.30 Hz at 0.6 V,
+  0.8 V and 1.0 V, and the low range doubled at 0.6 V alike. The fast points were exactly those whose operating point
+  had failed and been replaced by ngspice's transient operating point. With meters on every branch of node a, the
+  footer drew 16.1 fA, the other branches 5.2 fA, and the timing capacitors delivered 30.6 fA while a fell, so the
+  solution carried about 9 fA that no branch accounted for, for the whole run. A time step ten times shorter,
+  chgtol of 1e-20 and reltol of 1e-5 after the preset left it unchanged. With itl1=1000, gminsteps=100 and
+  srcsteps=100 the operating point converges at slow_cold, and the same point gives the 3.28 s half-period that the
+  discharge current and the capacitance predict.
+
 Open
 ----
 
-* The supply sweep still reads single points 20 % to 50 % high (typical, low range at 0.8, 1.2 and 1.8 V and high
-  range at 1.0 V, in the clean-clone CI run of commit db71380), which are extra OUT edges at one toggle. The four G2
-  limiters removed them from the osc bench at typical, 0.6 V but not at every supply. The race between G2's
-  regeneration and the recovery of the just-held node is the likely cause and is not yet mended.
 * The loop delay of the sensor output and the first G2 gate is 8 % to 47 % of the high-range half-period
   (loop_delay bench), against a budget of 3 %. The range ratio meets its row at typical and fast_hot only with the
   bank's correction capacitor, and misses at slow_cold (6.28).

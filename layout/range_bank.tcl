@@ -9,7 +9,7 @@ namespace eval range_bank {
     namespace import ::layout::*
 
     variable unit_side 8.5
-    variable correction_side 2.9
+    variable correction_side 11.2
 
     # The top plate contact covers a quarter of the plate width, because metal 4 over the
     # whole plate adds coupling between the plates that the MIM model already holds.
@@ -343,10 +343,12 @@ proc range_bank::draw {} {
     load range_bank
     lassign [draw_array] array_left array_bottom array_right array_top
 
-    set small_y [expr {$array_bottom - 1.6 - 2.6}]
+    variable correction_side
+    set small_half [expr {$correction_side / 2.0 + 1.15}]
+    set small_y [expr {$array_bottom - 1.6 - $small_half}]
     draw_small_capacitors $small_y
 
-    set upper_y [expr {$small_y - 2.6 - 1.2}]
+    set upper_y [expr {$small_y - $small_half - 1.2}]
     set upper_bottom [expr {$upper_y - ([llength $upper_nets] - 1) * $track_pitch}]
     set row_y [expr {$upper_bottom - 1.0 - 3.0}]
     set lower_y [expr {$row_y - 3.0 - 1.0}]

@@ -15,7 +15,10 @@ namespace eval rastik {
     # drawn left of it and side b is its mirror image.
     variable axis 26.32
 
-    # block origins; the bank is placed at the origin
+    # block origins
+    # The bank's channels and transistors lie below its correction capacitors. The coordinates
+    # here were taken with 2.9 um corrections, so the bank is raised by what they grew since.
+    variable bank_y [expr {$::range_bank::correction_side - 2.9}]
     variable sensor_offset 7.85
     variable sensor_y -36.48
     variable latch_y -39.235
@@ -267,6 +270,7 @@ proc rastik::draw {} {
     variable vss_x
     variable left
     variable bottom
+    variable bank_y
 
     range_bank::draw
     dls_latch::draw
@@ -275,7 +279,7 @@ proc rastik::draw {} {
     out_drive::draw
 
     load rastik
-    place range_bank 0 0
+    place range_bank 0 $bank_y
     place dls_latch $axis $latch_y
     place dls_hyst [side_x -1 $sensor_offset] $sensor_y
     place dls_hyst [side_x 1 $sensor_offset] $sensor_y h

@@ -3,9 +3,9 @@
 * unit sizes
 * One half of C_H is 151 fF at typical.
 .param unit_side = 8.5
-* The correction halves add about C_H / 8 to the low range. Their side is set from the macro's
-* measured range ratio.
-.param correction_side = 2.9
+* The correction halves add about 1.9 C_H to the low range, against the loop delay and the
+* node capacitance of the drawn blocks. Their side is set from the range ratio on the extracted blocks.
+.param correction_side = 11.2
 
 * fixed C_H, two halves with the plates reversed
 xfixed_a a b sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}

@@ -256,11 +256,13 @@ def osc_raw(folder, low_base, high_base, high_flat=False, names=None):
     stop, low_period, high_period = STOP, 0.237, 0.237 / 8.2
     low = oscillator(low_period, 0.37, 5)
     high = [] if high_flat else oscillator(high_period, 0.45, 0, first=0.8, first_high=0.3, stop=stop - high_period)
-    shapes = [enable_shape(stop), square(low, stop), square(high, stop),
-              supply_shape(low_base, low, stop), supply_shape(high_base, high, stop)]
-    names = names or ["time", "v(enable)", "v(out_low)", "v(out_high)", "i(vdd_low)", "i(vdd_high)"]
-    folder.mkdir(exist_ok=True)
-    write_raw(folder / "osc.raw", names, trace(shapes, stop, high_period / 7))
+    for range_name, edges, base in (("low", low, low_base), ("high", high, high_base)):
+        shapes = [enable_shape(stop), square(edges, stop), supply_shape(base, edges, stop)]
+        (folder / range_name).mkdir(parents=True, exist_ok=True)
+        columns = ["time", "v(enable)", "v(out)", "i(vdd_macro)"]
+        if range_name == "high" and names:
+            columns = names
+        write_raw(folder / range_name / "point.raw", columns, trace(shapes, stop, high_period / 7))
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
 
 
@@ -295,8 +297,8 @@ def test_post_fails_when_one_range_fails(tmp_path):
 
 
 def test_post_fails_on_missing_vector(tmp_path):
-    names = ["time", "v(enable)", "v(out_low)", "v(out_high)", "i(vdd_low)", "i(vdd_other)"]
-    assert_fails(run([POST], osc_raw(tmp_path / "run", 80e-12, 80e-12, names=names)))
+    names = ["time", "v(enable)", "v(out)", "i(vdd_other)"]
+    assert_fails(run([POST], osc_raw(tmp_path / "run", 80e-12, 80e-12, names=names)), cycles=5)
 
 
 def test_post_fails_without_raw_file(tmp_path):

@@ -1,4 +1,4 @@
-"""Plot OUT and the supply current of both ranges from the CSV that tools/raw_to_csv.tcl writes."""
+"""Plot OUT and the supply current of both ranges from the two CSV files that tools/raw_to_csv.tcl writes."""
 import csv
 import sys
 
@@ -21,16 +21,21 @@ def window_means(time, values, width):
     return starts, means
 
 
-def main(source, target, title):
+def read_rows(source):
     with open(source, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         sys.exit(f"Error: {source} holds no points")
-    time = [float(row["time"]) for row in rows]
+    return rows
+
+
+def main(low_source, high_source, target, title):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    for suffix, colour in (("high", "tab:orange"), ("low", "tab:blue")):
-        axes[0].plot(time, [float(row[f"v(out_{suffix})"]) for row in rows], colour, label=f"OUT, {suffix} range")
-        current = [-1e12 * float(row[f"i(vdd_{suffix})"]) for row in rows]
+    for source, suffix, colour in ((high_source, "high", "tab:orange"), (low_source, "low", "tab:blue")):
+        rows = read_rows(source)
+        time = [float(row["time"]) for row in rows]
+        axes[0].plot(time, [float(row["v(out)"]) for row in rows], colour, label=f"OUT, {suffix} range")
+        current = [-1e12 * float(row["i(vdd_macro)"]) for row in rows]
         axes[1].step(*window_means(time, current, 0.05), colour, where="post", label=f"{suffix} range")
     axes[0].set_ylabel("OUT (V)")
     axes[1].set_ylabel("supply current (pA),\n50 ms means")
@@ -44,4 +49,4 @@ def main(source, target, title):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    main(*sys.argv[1:5])

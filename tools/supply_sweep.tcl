@@ -1,7 +1,7 @@
 # frequency against supply, one single-thread ngspice run for each range and supply
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] macro_point.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set supplies {0.5 0.6 0.8 1.0 1.2 1.5 1.8}
 set ranges {low 0 high 1}
 set parallel 4
@@ -11,40 +11,16 @@ proc stop {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists env($name)]} {
-        stop "$name is not set"
-    }
-}
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+if {[catch {macro_point::check_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}} message]} {
+    stop $message
 }
 
 # one deck for each point
-set body [read_text [file join $root benches supply_point.spice]]
-# inline, because ngspice fails to parse 'stop when time' in a .control of an included file
-set control [read_text [file join $root benches run_from_preset.inc]]
 set points {}
 foreach {range level} $ranges {
     foreach supply $supplies {
         set folder [file join $env(SIGNOFF_DIR) ${range}_$supply]
-        file mkdir $folder
-        set deck [open [file join $folder run.sp] w]
-        puts $deck "rastik supply point, $range range, $supply V"
-        puts $deck ".include $env(SIGNOFF_HEADER)"
-        puts $deck ".include $env(SIGNOFF_NETLIST)"
-        puts $deck ".include [file join $root spice rastik.spice]"
-        puts $deck ".include $cells"
-        puts $deck ".param supply=$supply range_level=$level"
-        puts $deck $body
-        puts $deck $control
-        puts $deck ".end"
-        close $deck
+        macro_point::write_deck $folder "rastik supply point, $range range, $supply V" $supply $level
         lappend points [list $range $supply $folder]
     }
 }
@@ -73,7 +49,7 @@ while {[llength $queue] || $running} {
         set point [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set folder [lindex $point 2]
-        set channel [open "|sh -c {cd [list $folder] && exec ngspice -b run.sp > run.log 2>&1}" r]
+        set channel [open "|[macro_point::command $folder]" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $channel $point]
         incr running
@@ -88,6 +64,10 @@ foreach point $points {
     set status [dict get $results $point]
     if {$status ne "ok"} {
         lappend failures "$range range at $supply V: $status, see [file join $folder run.log]"
+        continue
+    }
+    if {[catch {macro_point::tolerances $folder} tolerances]} {
+        lappend failures "$range range at $supply V: $tolerances"
         continue
     }
     try {
@@ -109,6 +89,7 @@ if {[llength $failures]} {
     }
     exit 1
 }
+puts [join $tolerances \n]
 
 # spread over the whole supply range, per volt, against the frequency at 0.6 V
 foreach {range level} $ranges {
