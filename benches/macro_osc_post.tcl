@@ -5,14 +5,8 @@ proc stop {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        stop "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd] || ![measure::finite $vdd] || $vdd <= 0} {
-    stop "SIGNOFF_VDD must be a positive number of volts, not $vdd"
+if {[catch {measure::bench_supply} vdd]} {
+    stop $vdd
 }
 set path [file join $env(SIGNOFF_DIR) macro_osc.raw]
 

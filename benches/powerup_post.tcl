@@ -1,12 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] .. tools measure.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "Error: $name is not set"
-        exit 1
-    }
+if {[catch {measure::bench_supply} vdd]} {
+    puts stderr "Error: $vdd"
+    exit 1
 }
-set vdd $env(SIGNOFF_VDD)
 set path [file join $env(SIGNOFF_DIR) powerup.raw]
 if {[catch {measure::read_raw $path {v(vdd_macro) v(out) i(vdd_macro)}} trace]} {
     puts stderr "Error: $trace"

@@ -312,13 +312,32 @@ Benches
   srcsteps=100 the operating point converges at slow_cold, and the same point gives the 3.28 s half-period that the
   discharge current and the capacitance predict.
 
+Drawn macro
+^^^^^^^^^^^
+
+* The osc bench ran both ranges in one deck, so the high range's toggles, eight times as many, ran for the whole
+  length of the low range's fourteen edges. On the drawn blocks at slow_cold it had counted 4 low-range edges after
+  16 minutes. A toggle, not a ramp, is what costs time steps. The osc bench now runs each range as a deck of its own,
+  one after the other, at 0.01 times the first edge's delay as the largest step (0.002 before, which moved the
+  typical half-period by 0.3 %). On the extracted macro it takes 29 s at typical and about 5 minutes at slow_cold.
+* Extraction of the blocks took the range ratio at typical from 7.38 (schematic) to 6.86, and at fast_hot to 7.09.
+  The node-capacitance bench gives C_p of 40 fF to 43 fF on a and b in the high range on the drawn blocks, against
+  9 fF to 10 fF on the schematics, from the bank's plate wiring to vss and the coupling of a and b to the floating
+  switched plates. The wiring of the assembled macro adds about 2 fF to a and b and 2.7 fF to sa and sb, which slows
+  the sensor edge. The bank's correction halves grew from 2.9 um to 11.2 um on a side (from about 22 fF to 292 fF
+  each), and the bank from 7,701 um2 to 8,363 um2. The osc bench on the extracted macro then gives range ratios of
+  7.86 at typical, 7.63 at slow_cold and 8.22 at fast_hot.
+* The macro script placed every block and wire at fixed coordinates under the bank's lower channel, which moved down
+  when the correction capacitors grew, and DRC and LVS failed. The bank is now raised by the growth of its
+  correction, so the coordinates below it still hold.
+
 Open
 ----
 
-* The loop delay of the sensor output and the first G2 gate is 8 % to 47 % of the high-range half-period
-  (loop_delay bench), against a budget of 3 %. The range ratio meets its row at typical and fast_hot only with the
-  bank's correction capacitor, and misses at slow_cold (6.28).
-* dV still spreads by 84 % at slow_cold, where GIDL of the sensor pull-ups lifts the trip read at 0.2 V.
+* The loop delay of the sensor output and the first G2 gate is 14 % of the high-range half-period at typical, 0.5 V on
+  the extracted macro (loop_delay bench), against a budget of 3 %. The range ratio holds at every corner only with the
+  bank's correction capacitor, which is set for this delay.
+* dV still spreads by 84 % at slow_cold, where GIDL of the sensor pull-ups lifts the trip read at 0.2 V, and the
+  frequency at slow_cold rises at 1.5 V and 1.8 V for the same reason.
 * Each footer has 0.67 um2 of gate against a budget of 16 um2.
-* The macro is not assembled, out_drive is not drawn, and the node-capacitance bench is not built. signoff/pending
-  lists them, with every row still missed.
+* C_p of a and b on the drawn macro is 40 fF to 85 fF against a budget of 30 fF.

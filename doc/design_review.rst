@@ -47,9 +47,9 @@ a second review of the plan, each checked here with the shortest simulation that
    * - DR-6
      - G3's header, gated by its own node, needs more gate than C_H.
      - blocks the ratio budget
-     - Eight 4/0.15 headers, the width bin with the most leakage per gate area. The node capacitance is not extracted
-       yet.
-     - row range_ratio on the schematic; extracted C_p pending with the layout
+     - Eight 4/0.15 headers, the width bin with the most leakage per gate area. The extracted C_p of a and b is 40 fF
+       to 85 fF, most of it in the range bank, and the bank's correction is set on the extracted macro.
+     - osc bench on the extracted macro, row range_ratio; node_capacitance bench, its row pending
    * - DR-7
      - The three-parameter period equation misses terms over 10 %.
      - risks model_agreement

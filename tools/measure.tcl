@@ -104,6 +104,21 @@ proc measure::finite {value} {
     expr {![catch {expr {abs($value) < Inf}} inside] && $inside}
 }
 
+# the corner supply of a bench's post step, whose run folder must be set too
+proc measure::bench_supply {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || ![finite $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD must be a positive number of volts, not $vdd"
+    }
+    return $vdd
+}
+
 proc measure::read_binary {channel path points names columns} {
     variable chunk_points
 

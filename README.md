@@ -8,9 +8,9 @@ pin with no regulator, bias generator or trim, and a pin selects one of two rang
 
 Every block is hand-written SPICE on the kit's transistors. The held level V_AB,H and the sensor trip V_DLS,L are
 set by the same pair of devices (zero-bias 0.42/0.2 pfets against four-high stacks of 0.42/0.15 nfets), so that corner
-and supply move both alike. Four of the five blocks (G3/G4 latch, G1 sensor, G2 output latch, range bank) are drawn by
-Magic scripts and each is extracted and signed off on its own. The output drive is not drawn yet, the macro is not
-assembled, and the macro rows are judged on schematics with estimated wire loads. The behavioural model and the
+and supply move both alike. Each of the five blocks is drawn by a Magic script and signed off extracted on its own,
+and layout/rastik.tcl assembles them into the macro, whose extracted netlist carries every row of the macro in
+signoff/rastik.toml. The block benches and the mismatch run use the blocks' schematics. The behavioural model and the
 datasheet are not built. Rows still missed are in Results and in signoff/pending.
 
 ## Block diagram
@@ -39,9 +39,9 @@ datasheet are not built. Rows still missed are in Results and in signoff/pending
 | G3/G4 latch | `spice/dls_latch.spice`, `dls_latch ra rb en a b vdd vss`, drawn by `layout/dls_latch.tcl` | Each side has a footer of eight zero-bias 0.42/0.2 pfets on a well at the node, switched at vss by ra (rb), a holder of 72 zero-bias 0.42/0.2 pfets and a G4 load of four stacked 0.42/0.15 nfets on the holder node k, which is therefore clamped at V_AB,H at all times, and a 0.42/0.25 pfet hold switch from k to the node, gated by ra (rb) and on a well at k. ENABLE low holds b and stops its discharge, and side a carries matching devices. |
 | G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss`, drawn by `layout/dls_hyst.tcl` | four zero-bias 0.42/0.2 pfets against a four-high stack of 0.42/0.15 nfets gated by the node |
 | G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb en vdd vss`, drawn by `layout/out_latch.tcl` | NOR latch, ra = not (sa or rb), rb = not ((sb or ra) and en), each pull-up network limited by four zero-bias 1/0.15 pfets, pull-downs not limited, 0.5 um enable nfet |
-| Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss` | a starved first stage on rb with 16 um of zero-bias pfets up and 32 um down, a Schmitt trigger whose every path to vss runs through 32 long nfets in series and which shorts the first stage's limiters once it switches, and an output inverter limited by 4 long nfets |
-| Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
-| Top level | `spice/rastik.spice`, `rastik enable range out vdd vss` | the block instances and the estimated wire loads |
+| Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss`, drawn by `layout/out_drive.tcl` | a starved first stage on rb with 16 um of zero-bias pfets up and 32 um down, a Schmitt trigger whose every path to vss runs through 32 long nfets in series and which shorts the first stage's limiters once it switches, and an output inverter limited by 4 long nfets |
+| Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction of about 1.9 C_H switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
+| Top level | `spice/rastik.spice`, `rastik enable range out vdd vss`, drawn by `layout/rastik.tcl` | the block instances |
 
 | Pin | Function |
 |---|---|
@@ -108,14 +108,15 @@ currents as 50 ms means.
 ## Use
 
     make          # osc bench at typical: its figures, and build/osc_typical.png of OUT and the supply current
-    make layout   # build/gds/*.gds of the drawn blocks from layout/*.tcl (never committed)
+    make layout   # build/gds/*.gds of the drawn blocks and the macro from layout/*.tcl (never committed)
     make crossings  # the block benches at the crossings of the corners, outside CI (doc/corner_crossings.rst)
     make test     # pytest tests of the measurement, the layout, then signoff run on every configuration in signoff/, then signoff/pending
 
-`make plots` copies the osc plot and the range bank's layout picture into doc/ after `make`; the committed
-doc/osc_typical.png and doc/range_bank_layout.png were made that way.
+`make plots` copies the osc plot and the macro's layout picture into doc/ after `make`; the committed
+doc/osc_typical.png (osc bench at typical on the extracted macro) and doc/rastik_layout.png were made that way on
+commit a9c2b22.
 
-![range bank layout](doc/range_bank_layout.png)
+![macro layout](doc/rastik_layout.png)
 
 ## Tools
 
