@@ -319,7 +319,7 @@ Drawn macro
   length of the low range's fourteen edges. On the drawn blocks at slow_cold it had counted 4 low-range edges after
   16 minutes. A toggle, not a ramp, is what costs time steps. The osc bench now runs each range as a deck of its own,
   one after the other, at 0.01 times the first edge's delay as the largest step (0.002 before, which moved the
-  typical half-period by 0.3 %). On the extracted macro it takes 29 s at typical and about 5 minutes at slow_cold.
+  typical half-period by 0.3 %). On the extracted macro it takes 29 s at typical and about 4 minutes at slow_cold.
 * Extraction of the blocks took the range ratio at typical from 7.38 (schematic) to 6.86, and at fast_hot to 7.09.
   The node-capacitance bench gives C_p of 40 fF to 43 fF on a and b in the high range on the drawn blocks, against
   9 fF to 10 fF on the schematics, from the bank's plate wiring to vss and the coupling of a and b to the floating
@@ -331,13 +331,26 @@ Drawn macro
   when the correction capacitors grew, and DRC and LVS failed. The bank is now raised by the growth of its
   correction, so the coordinates below it still hold.
 
+Supply at slow_cold
+^^^^^^^^^^^^^^^^^^^
+
+* On the extracted macro at slow_cold the frequency holds within 2 % from 0.5 V to 1.0 V and doubles by 1.8 V in both
+  ranges (supply_sweep bench, 83 %/V and 85 %/V), and the dls_latch bench gives dV of 73 mV at 0.5 V but 12 mV at
+  1.8 V. In a DC run of the sensor at slow_cold, 1.8 V with its input 0.1 V under the trip, each pull-up passed
+  3.6 fA of channel current and 28 fA of gate-induced drain leakage, while the input stack passed 130 fA, so the output
+  sat at 0.54 V. Three changes were run on the schematics and kept none: four pfets at the sensor output with their
+  drain on vss and their well on the output, to cancel the pull-ups' drain leakage, left the trip at 0.447 V; an nfet
+  with its gate on vdd above the input stack lifted the output at 1.2 V from 0.95 V to 1.18 V but left 1.8 V as it was;
+  six-high stacks in both the sensor and the G4 load left dV at 1.8 V at 9.5 mV, and I_DLS at 1.8 V still fell to
+  half its value at 0.5 V. The cause is not yet found.
+
 Open
 ----
 
 * The loop delay of the sensor output and the first G2 gate is 14 % of the high-range half-period at typical, 0.5 V on
   the extracted macro (loop_delay bench), against a budget of 3 %. The range ratio holds at every corner only with the
   bank's correction capacitor, which is set for this delay.
-* dV still spreads by 84 % at slow_cold, where GIDL of the sensor pull-ups lifts the trip read at 0.2 V, and the
-  frequency at slow_cold rises at 1.5 V and 1.8 V for the same reason.
+* dV still spreads by 84 % at slow_cold, and the frequency at slow_cold doubles from 1.2 V to 1.8 V (supply at
+  slow_cold, above).
 * Each footer has 0.67 um2 of gate against a budget of 16 um2.
 * C_p of a and b on the drawn macro is 40 fF to 85 fF against a budget of 30 fF.

@@ -178,7 +178,10 @@ Cases were worked through the reworked netlists with only the specification and 
 whole-macro runs at the corners with an ammeter in each block's supply. The cases run were
 slow_cold at 0.5 V (high range), typical at 0.6 V (low range), fast_hot at 1.8 V (both ranges), typical at 1.8 V, and
 power-up from all nodes at 0 V. The sf and fs crossings, ENABLE falling while running and RANGE changing while running
-were not run.
+were not run in that review. ENABLE and RANGE changes were run later once, outside CI, on the extracted macro at
+typical, 0.6 V in a scratch deck: RANGE rising and falling mid half-period, ENABLE falling mid half-period and rising
+again 0.55 s later. OUT fell within 1 ms of ENABLE falling, its first edge after ENABLE rising came 0.28 high-range
+periods later, each RANGE change gave one shortened half-period and then the new range, and no extra edge was seen.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@
 * One half of C_H is 151 fF at typical.
 .param unit_side = 8.5
 * The correction halves add about 1.9 C_H to the low range, against the loop delay and the
-* node capacitance of the drawn blocks. Their side is set from the range ratio on the extracted blocks.
+* node capacitance of the drawn blocks. Their side is set from the range ratio of the extracted macro.
 .param correction_side = 11.2
 
 * fixed C_H, two halves with the plates reversed

@@ -52,56 +52,64 @@ datasheet are not built. Rows still missed are in Results and in signoff/pending
 
 ## Results
 
-Figures are from the clean-clone run of .ci/run on commit db71380 (`make test`, 1570 s, SIGNOFF PASS for each drawn
-block and SIGNOFF OPEN for signoff/rastik.toml), on transistor-level schematics with estimated wire loads, except the
-drawn blocks' own configurations, which run on their extracted layouts. The supply current includes the leakage of
-the inverter load. Rows marked open stand in signoff/pending with their reasons.
+Figures are from the clean-clone run of .ci/run on commit 7ac2163 (`make test`, 542 s, SIGNOFF PASS for each drawn
+block and for the drawn macro in signoff/macro.toml, SIGNOFF OPEN for signoff/rastik.toml). The rows of the
+specification and powerup, loop_rise_share, loop_fall_share and node_capacitance run on the drawn macro's extracted
+netlist. The other block rows and the mismatch run use the blocks' schematics. The supply current includes the
+leakage of the inverter load. Rows marked open stand in signoff/pending with their reasons.
 
-| Row | Limit | Typical (tt, 0.6 V, 27 C) | slow_cold (ss, 0.5 V, 0 C) | fast_hot (ff, 1.8 V, 70 C) | State |
-|---|---|---|---|---|---|
-| oscillates_typical | at least 4 cycles | 6 (low), 49 (high) | | | met |
-| oscillates | at least 4 cycles | 6, 49 | 6, 41 | 6, 48 | met |
-| freq_low_typical | 1 Hz to 10 Hz | 1.56 Hz | | | met |
-| range_ratio | 7.2 to 8.8 | 7.38 | 6.28 | 7.80 | open |
-| idd_typical | at most 200 pA | 27.0 pA | | | met |
-| idd_fast_hot | at most 20 nA | | | 10.1 nA | met |
-| supply_sensitivity | at most 30 %/V | 42.5 %/V (low), 38.3 %/V (high) | 122 %/V, 151 %/V | 15.3 %/V, 15.0 %/V | open, extra OUT edges at some supply points |
-| duty_cycle | 40 % to 60 % | 50.0 % | 50.2 % | 50.1 % | met |
-| startup | at most 2 periods | 0.27 | 0.28 | 0.0001 | met |
-| period_mismatch | sigma/mean at most 0.15 | 4 of 30 samples give no period | | | open |
-| model_agreement | at most 10 % | model not built | | | open |
-| powerup (own row) | at least 4 cycles | 6 | 6 | 37 | met |
-| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 8.0 % to 15.2 % | 22.1 % to 47.0 % | 9.8 % to 10.3 % | open |
-| idd_typical_stretch | at most 100 pA | 27.0 pA | | | stretch, met |
-| supply_sensitivity_stretch | at most 10 %/V | 42.5 %/V | 151 %/V | 15.3 %/V | stretch |
-| area | stretch, 10,000 um2 | macro not assembled; drawn blocks 8,586 um2 in all | | | stretch |
+| Row | Limit | Typical (tt, 0.6 V, 27 C) | slow_cold (ss, 0.5 V, 0 C) | fast_hot (ff, 1.8 V, 70 C) | Netlist | State |
+|---|---|---|---|---|---|---|
+| oscillates_typical | at least 4 cycles | 6 in each range | | | extracted | met |
+| oscillates | at least 4 cycles | 6 | 6 | 6 | extracted | met |
+| freq_low_typical | 1 Hz to 10 Hz | 1.21 Hz | | | extracted | met |
+| range_ratio | 7.2 to 8.8 | 7.86 | 7.63 | 8.22 | extracted | met |
+| idd_typical | at most 200 pA | 27.2 pA | | | extracted | met |
+| idd_fast_hot | at most 20 nA | | | 11.1 nA | extracted | met |
+| supply_sensitivity | at most 30 %/V | 3.9 %/V (low), 14.9 %/V (high) | 83.2 %/V, 85.3 %/V | 3.3 %/V, 4.2 %/V | extracted | open at slow_cold |
+| duty_cycle | 40 % to 60 % | 50.0 %, 50.4 % | 49.9 %, 50.6 % | 50.1 %, 50.2 % | extracted | met |
+| startup | at most 2 periods | 0.27, 0.28 | 0.27, 0.29 | 0.27, 0.28 | extracted | met |
+| period_mismatch | sigma/mean at most 0.15 | 4 of 30 samples give no period | | | schematic | open |
+| model_agreement | at most 10 % | model not built | | | | open |
+| powerup (own row) | at least 4 cycles | 6 | 6 | 27 | extracted | met |
+| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 13.7 % to 16.9 % | 16.4 % to 47.4 % | 12.9 % to 16.6 % | extracted | open |
+| node_capacitance (own row) | at most 30 fF | 84.6 fF | 83.7 fF | 88.0 fF | extracted | open |
+| idd_typical_stretch | at most 100 pA | 27.2 pA | | | extracted | stretch, met |
+| supply_sensitivity_stretch | at most 10 %/V | 14.9 %/V | 85.3 %/V | 4.2 %/V | extracted | stretch |
+| area | stretch, 10,000 um2 | 11,526 um2 (signoff/macro.toml) | | | drawn | stretch |
 
-Block rows of the project's own:
+At slow_cold the frequency doubles from 1.2 V to 1.8 V in both ranges, while it stays within 2 % from 0.5 V to 1.0 V
+(supply_sweep bench). The node capacitance of a and b is 40 fF to 43 fF in the high range and 84 fF to 88 fF in the
+low range, where the switched plates' wiring to vss joins a and b.
+
+Block rows of the project's own, on the blocks' schematics:
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| latch_dv_spread | dV spread 0.5 V to 1.8 V at most 30 % | 20.8 % | 84.1 % | 11.1 % | open |
-| sensor_rails | output within 10 % of the rails | 1.5 % | 69 % | 1.2 % | open |
+| latch_dv_spread | dV spread 0.5 V to 1.8 V at most 30 % | 21.3 % | 84.1 % | 5.6 % | open |
+| sensor_rails | output within 10 % of the rails | 1.5 % | 69.5 % | 1.2 % | open |
 | output_latch_bistable | at most 10 % from the rails | 0.015 % | 0.069 % | 0.018 % | met |
 | drive_rise_fast_hot, drive_fall_fast_hot | at most 10 ns | | | 3.1 ns, 1.9 ns | met |
 | drive_edge_charge | at most 0.5 pC | | | 0.48 pC | met |
-| drive_rails (0.5 V and 1.8 V) | at most 0.05 V | | | 2.3 mV | met |
+| drive_rails (0.5 V and 1.8 V) | at most 0.05 V | 0.04 mV | 0.01 mV | 2.3 mV | met |
 
-The drawn blocks, each signed off on its extracted layout with zero DRC errors and an LVS match (`signoff run
-signoff/CELL.toml`, SIGNOFF PASS):
+The drawn blocks and the macro, each signed off on its extracted layout with zero DRC errors and an LVS match
+(`signoff run signoff/CELL.toml`, SIGNOFF PASS):
 
-| Block | Area | Row on the extracted layout |
+| Cell | Area | Row on the extracted layout |
 |---|---|---|
-| dls_latch | 515 um2 | held level at 0.6 V of 0.342 V (typical), 0.349 V (slow_cold), 0.402 V (fast_hot); a and b carry 2.9 fF of wiring to vss |
+| dls_latch | 515 um2 | held level at 0.6 V of 0.342 V (typical), 0.349 V (slow_cold), 0.402 V (fast_hot) |
 | dls_hyst | 19 um2 | output within 0.9 % of the rails around its trip at every corner |
-| out_latch | 351 um2 | bistable within 0.3 % at every corner |
-| range_bank | 7,701 um2 | C_H of 308 fF (typical), 350 fF (slow_cold), 270 fF (fast_hot) |
+| out_latch | 351 um2 | bistable within 0.07 % at every corner |
+| out_drive | 1,046 um2 | inner nodes and OUT within 0.2 mV of their rails at every corner |
+| range_bank | 8,363 um2 | C_H of 308 fF (typical), 350 fF (slow_cold), 270 fF (fast_hot) |
+| rastik (signoff/macro.toml) | 11,526 um2 | duty cycle of the first high-range cycle 50.4 %, 50.5 %, 50.3 % |
 
 Two planted faults are [[fault]] entries: a G2 limiter put on the pull-down network too (tests/faults), caught by
 output_latch_bistable, and a range-bank switch well strapped to vdd in the layout script, caught by the bank's LVS.
 
-The osc bench at typical (`make`) gives the waveforms below: OUT of both macros after ENABLE, and their supply
-currents as 50 ms means.
+The osc bench at typical (`make`) gives the waveforms below on the extracted macro: OUT of each range's run after
+ENABLE, and the supply current as 50 ms means.
 
 ![osc bench at typical](doc/osc_typical.png)
 
@@ -134,9 +142,8 @@ commit a9c2b22.
 .ci/run installs make, Tcl and pytest, checks that ngspice, Magic and signoff are present, and
 runs `make test`.
 
-A clean clone's .ci/run of commit db71380 took 1570 s on this 8-core machine, within the 30-minute aim. The slow_cold
-osc run is the longest bench, and its limit is set to 60 minutes in signoff/rastik.toml because it took about 30
-minutes on a loaded machine.
+A clean clone's .ci/run of commit 7ac2163 took 542 s on this 8-core machine. The osc bench runs each range as a
+deck of its own, and the longest bench is the supply sweep at slow_cold.
 
 ## Documents
 
