@@ -342,7 +342,21 @@ Supply at slow_cold
   drain on vss and their well on the output, to cancel the pull-ups' drain leakage, left the trip at 0.447 V; an nfet
   with its gate on vdd above the input stack lifted the output at 1.2 V from 0.95 V to 1.18 V but left 1.8 V as it was;
   six-high stacks in both the sensor and the G4 load left dV at 1.8 V at 9.5 mV, and I_DLS at 1.8 V still fell to
-  half its value at 0.5 V. The cause is not yet found.
+  half its value at 0.5 V.
+* A DC run of the latch at slow_cold, 1.8 V with b held at 0.2 V then showed the cause: gate-induced drain leakage of
+  every pfet whose gate sits at vdd and whose drain sits near the held level. Each holder unit passes 3.8 fA of channel
+  current and 74 fA of drain leakage, so V_AB,H (0.459 V) is set by leakage, not by the channel. Each sensor pull-up
+  passes 28 fA of drain leakage at its trip, which lifts V_DLS,L to 0.447 V. The hold switch and the enable pfet of b,
+  both off with their gates at vdd, each leak 3.5 fA into b, against 14 fA from the eight footers, so the discharge
+  current falls to 6.6 fA. The drain leakage grows with the drain-to-well voltage, which is 1.34 V at the holder and
+  about 1.6 V at the sensor output, so the two levels no longer track. The mend is to keep these drains from seeing the
+  whole supply (for example two zero-bias pfets in series on their own wells, which share the voltage) in the holder,
+  the sensor pull-up and the hold switches alike. It is not built yet.
+* A first try on the schematics replaced each holder unit and each sensor pull-up by two zero-bias pfets in series,
+  each on a well at its own source. The dls_latch bench then gave a dV spread of 2.7 % at typical (21 % before) and
+  8.7 % at fast_hot, with I_DLS flat within 1 %. At slow_cold the sensor's output no longer rose in its DC sweep (at
+  most 0.12 V with the input 0.1 V under the trip, at every supply), so the series pull-up needs more units there.
+  The blocks and layouts were left as they are.
 
 Open
 ----
