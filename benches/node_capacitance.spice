@@ -23,7 +23,7 @@ xloadlow out_low 0 0 vdd_low vdd_low load_low sky130_fd_sc_hd__inv_1
 xhigh enable range_high out_high vdd_high 0 rastik
 xloadhigh out_high 0 0 vdd_high vdd_high load_high sky130_fd_sc_hd__inv_1
 
-* probes on a, b and the hold nodes
+* probes on a, b and the hold nodes, named as in the extracted macro
 iprobe_low_a 0 xlow.a dc 0 ac 0
 iprobe_low_b 0 xlow.b dc 0 ac 0
 iprobe_low_ka 0 xlow.xlatch_ka dc 0 ac 0
