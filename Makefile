@@ -3,12 +3,16 @@ CONFIG := signoff/rastik.toml
 OSC_RUN := build/signoff/rastik.sim.osc/spec/osc/typical
 PYTHON ?= python3
 
-.PHONY: all osc test pytest signoff layout plots crossings clean
+.PHONY: all osc test pytest signoff layout plots crossings python clean
 
 all: osc
 
+# the Python packages that the plot and the tests import, pinned
+python:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
 # signoff sim exits non-zero while a row is missed; the plot needs only the raw file, which the next step reads
-osc:
+osc: python layout
 	-signoff sim $(CONFIG) osc --corner typical
 	mkdir -p build
 	for range in low high; do \
@@ -26,7 +30,7 @@ test: pytest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-pytest:
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks, built before sign-off and never committed
@@ -34,11 +38,15 @@ layout: build/gds/range_bank.gds build/gds/dls_latch.gds build/gds/dls_hyst.gds 
 	build/gds/out_drive.gds build/gds/rastik.gds
 
 # Magic exits cleanly after a script error, so the old GDS is removed first and a failed
-# script leaves none for sign-off to judge.
+# script leaves none for sign-off to judge. Its output goes to a log, shown only on failure.
 build/gds/%.gds: layout/%.tcl layout/common.tcl
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
-	test -f $@
+	@rm -f $@
+	@mkdir -p build/logs
+	@echo "magic $<"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	  > build/logs/magic_$*.log 2>&1 < /dev/null && test -f $@ \
+	  || { cat build/logs/magic_$*.log; echo "Error: $< made no $@, log in build/logs/magic_$*.log" >&2; exit 1; }
+	@echo "layout: $@ ($$(wc -c < $@) bytes), log in build/logs/magic_$*.log"
 
 # the macro script sources every block script and draws the blocks again
 build/gds/rastik.gds: layout/range_bank.tcl layout/dls_latch.tcl layout/dls_hyst.tcl layout/out_latch.tcl \
