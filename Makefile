@@ -26,7 +26,9 @@ plots: osc build/rastik_layout.png
 	cp build/osc_typical.png doc/osc_typical.png
 	cp build/rastik_layout.png doc/rastik_layout.png
 
+# the spread of each term of the period equation over the mismatch samples of the sign-off run
 test: pytest signoff
+	@tclsh tools/mismatch_terms.tcl build/signoff/rastik/spec/mismatch
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -215,6 +215,19 @@ they give no period and the row cannot be judged. The level scheme itself is the
 minimum nfets, each with about 30 mV of sigma, set a dV near 90 mV. The row stays on the pending list as out of reach
 for this scheme, and larger stacks or a dV set by a ratio of device counts are the next design.
 
+The bench then took each side's loop delay from a second deck of the same sample, in which the sample's blocks are
+closed into the loop with out_latch, out_drive and the inv_1 load (design review, LV-4). This is a change of the bench,
+not an attempt at the row. The loop_delay bench forces its node with a ramp; this deck lets each node fall at its own
+footer's current instead, so that a sample whose loop stalls is counted as one, and a budget of time steps a toggle
+ends the run where it does. Run by `signoff sim` with 30 samples at typical on 2026-12-24, on the schematics of the
+second rework: 19 samples give a period with a sigma/mean of 0.38, 4 have a held level under their own trip, and 7
+stall in the chain deck, with one footer gate near 0.25 V and the other at 0 V after the first toggle and the node
+50 mV under its measured trip. The delays have a mean of 11.8 ms and a sigma of 8.6 ms, 0.021 of the mean
+half-period. The terms' spreads over the same run, as `make test` prints them: I_DLS 0.19 sigma/mean, V_AB,H 33 mV
+and V_DLS,L 38 mV of sigma (0.37 and 0.43 of the mean dV of 88 mV), C 0.00013. The levels are the largest terms by
+far. In 3 of the 38 measured delays the sensor fired before its node reached the trip measured on the slow ramp; the
+crossing is then carried on along the node's fall, and the delay is negative, as the period equation needs it.
+
 Review of the rework
 ^^^^^^^^^^^^^^^^^^^^
 
@@ -358,13 +371,118 @@ Supply at slow_cold
   most 0.12 V with the input 0.1 V under the trip, at every supply), so the series pull-up needs more units there.
   The blocks and layouts were left as they are.
 
-Open
-----
+Rows still open
+---------------
 
-* The loop delay of the sensor output and the first G2 gate is 14 % of the high-range half-period at typical, 0.5 V on
-  the extracted macro (loop_delay bench), against a budget of 3 %. The range ratio holds at every corner only with the
-  bank's correction capacitor, which is set for this delay.
-* dV still spreads by 84 % at slow_cold, and the frequency at slow_cold doubles from 1.2 V to 1.8 V (supply at
-  slow_cold, above).
-* Each footer has 0.67 um2 of gate against a budget of 16 um2.
-* C_p of a and b on the drawn macro is 40 fF to 85 fF against a budget of 30 fF.
+Each row below is still missed on the design as it stands. The attempts made at it are listed with what each changed
+and what it gave, and the row stays in signoff/pending with its best figure.
+
+Supply sensitivity at slow_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The best figure is 83.2 %/V in the low range and 85.3 %/V in the high range on the extracted macro (supply_sweep
+bench, clean-clone CI run of b50b57f), against 30 %/V. The frequency holds within 2 % from 0.5 V to 1.0 V and
+doubles by 1.8 V, because drain leakage of the pfets whose gates sit at vdd sets both levels there (supply at
+slow_cold, above). The typical and fast_hot corners meet the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Second rework, built into the macro: holder on a clamped node, pfet hold switches, sensor input stack equal to
+       the G4 load
+     - 122 %/V and 151 %/V in the clean-clone CI run of db71380, read high by ringing at single sweep points. With
+       gear integration and a converging operating point, 83.2 %/V and 85.3 %/V on the drawn macro.
+   * - 2
+     - Four pfets at the sensor output with their drains on vss and their wells on the output, to cancel the
+       pull-ups' drain leakage (schematic, DC run at slow_cold, 1.8 V)
+     - The trip stayed at 0.447 V.
+   * - 3
+     - An nfet with its gate on vdd above the sensor's input stack (same run)
+     - The output 0.1 V under the trip rose from 0.95 V to 1.18 V at 1.2 V, and was unchanged at 1.8 V.
+   * - 4
+     - Six-high nfet stacks in the sensor and in the G4 load (dls_latch bench, schematic)
+     - dV at 1.8 V was 9.5 mV (12 mV before), and I_DLS at 1.8 V still fell to half of its value at 0.5 V.
+   * - 5
+     - Two zero-bias pfets in series, each on a well at its own source, in every holder unit and sensor pull-up
+       (dls_latch and dls_hyst benches, schematic)
+     - The dV spread fell to 2.7 % at typical and 8.7 % at fast_hot, but at slow_cold the sensor output no longer rose
+       (at most 0.12 V with the input 0.1 V under the trip).
+
+Attempts 2 to 5 were not built into the macro, because none held every corner. The cause is common to the holder,
+the sensor pull-up and the hold switches, so the mend is a new level scheme in which no pfet drain at zero gate bias,
+or with its gate at vdd, sits more than about half the supply from its well. That scheme must also mend the matching
+of the levels (below), so the two rows are left for it together.
+
+Period mismatch
+^^^^^^^^^^^^^^^
+
+Three attempts are recorded under Matching above. The first cut gave 0.40 over the 17 of 30 samples that gave a
+period. The first rework gave 0.42 over 28 of 30, and the second rework gives no figure, because 4 of the 30
+samples have a held level under their own trip and never toggle, and 7 more stall once the bench closes each sample's
+loop (0.38 over the 19 that give a period). The level scheme is the limit, since each level
+carries about 30 mV of sigma from its four-high stack of 0.42/0.15 nfets against a dV near 90 mV.
+
+Loop edges
+^^^^^^^^^^
+
+The loop_rise_share and loop_fall_share rows hold each loop edge under 3 % of the high-range half-period. On the
+extracted macro the edges take 12.9 % to 17 % at typical and fast_hot and up to 47.4 % at slow_cold, 1.8 V
+(loop_delay bench). The first rework gave 8.0 % to 47.0 % on the schematics. The edge is set by the sensor's four
+zero-bias pull-ups and the first G2 gate, and halving the footer (second rework) halved its share of the half-period
+at the cost of a longer period. The range ratio holds at the three locked corners only through the bank's
+correction of about 1.9 C_H, which is sized for this delay on the extracted macro.
+
+Node capacitance
+^^^^^^^^^^^^^^^^
+
+The schematics give 8.6 fF to 12.7 fF on a and b, but the drawn macro gives 40 fF to 43 fF in the high range and
+84 fF to 88 fF in the low range (node_capacitance bench), against 30 fF. The range bank adds its plate wiring to vss
+and, in the high range, the coupling of a and b to the floating switched plates. The extracted netlist of the macro
+(CI run of b50b57f) gives these capacitances of a, and b is alike:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Between a and
+     - Capacitance
+     - Counts in C_p
+   * - vss (plates and wiring of a)
+     - 16.6 fF
+     - in both ranges
+   * - top plate of the a-side switched units
+     - 15.3 fF
+     - high range through the floating plates, low range wholly
+   * - that top plate and vss
+     - 15.6 fF
+     - low range
+   * - bottom plate of the b-side switched units and vss
+     - 39.4 fF
+     - low range
+   * - latch, sensor and switch devices
+     - about 10 fF
+     - in both ranges
+
+In the low range the bottom plates of the switched units join a and b through their switches, and their 39 fF to
+42 fF to vss alone is over the 30 fF of the row. Every unit has one plate on metal 3 over the substrate, so a bank of
+cap_mim_m3_1 units switched onto a and b carries this whatever its wiring, and the low-range part of the row is out
+of reach by construction. It counts against a C_L of 3.04 pF at typical (range_bank bench), where it lengthens the
+low-range period by about 1.4 %. In the high range the coupling of a to its own side's switched top plate (15.3 fF, from plates
+and tracks placed side by side) and a's wiring to vss are what a new bank layout could cut. No layout change has been
+tried yet.
+
+Footer area
+^^^^^^^^^^^
+
+Each footer has 0.67 um2 of gate (eight 0.42/0.2 units) against the budget of 16 um2 a side. At 0.6 V and typical
+the eight units carry 1.27 pA (dls_latch bench), about 0.16 pA a unit. Sixteen square micrometres of the same device
+would carry about 24 times as much. The capacitor would then have to grow about twelve times to keep the low range
+near 2.5 Hz, far past the area stretch, and the holder that sources the same current would take the fast_hot supply
+current past its 20 nA limit. A pfet of 0.25 um or longer at zero gate bias passes only junction leakage and drain
+leakage, so a longer channel does not buy the area either. The footer is not the largest term of the period spread
+(I_DLS spreads by 0.14 a side, dV by about 0.5), so the budget is left unmet.

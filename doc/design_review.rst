@@ -17,10 +17,10 @@ a second review of the plan, each checked here with the shortest simulation that
    * - DR-1
      - A DLS-rate edge into a full-strength stage at 1.8 V draws tens of microamperes.
      - blocks idd_fast_hot
-     - G2 is built from gates whose pull-up and pull-down end in devices at zero gate bias. OUT is driven by a snap
-       latch whose 4 um pull-ups limit the fight with a slow ra or rb, then one full-strength inverter. The charge of
-       each OUT edge at fast_hot is not yet measured.
-     - out_latch bench (pending), row idd_fast_hot (pending, the macro does not run at 1.8 V)
+     - OUT is driven from rb by a starved first stage, a Schmitt trigger whose every path to vss runs through a
+       limiting stack of long nfets, and a limited output inverter. An OUT edge costs 0.48 pC at fast_hot with the
+       inv_1 load, and the extracted macro draws 11.1 nA there.
+     - out_drive bench, row drive_edge_charge; osc bench, row idd_fast_hot
    * - DR-2
      - Footer wells at VDD cut I_DLS by decades over the supply range.
      - blocks supply_sensitivity
@@ -30,10 +30,10 @@ a second review of the plan, each checked here with the shortest simulation that
    * - DR-3
      - The G1 to G2 to G3 delay is milliseconds, grows with VDD and pulls the ratio below 8.
      - blocks range_ratio
-     - Each node spends 10 ms to 20 ms under its trip level per half-period at typical (mismatch bench, loop deck on
-       one C_H unit), against an 84 ms high-range period. The bank carries a correction sized at typical (ratio
-       8.08). The delay is not yet budgeted at the other corners.
-     - osc bench, row range_ratio; mismatch bench prints delay_a_s and delay_b_s
+     - Open. Each loop edge takes 12.9 % to 17 % of the high-range half-period at typical and fast_hot and up to
+       47.4 % at slow_cold, 1.8 V on the extracted macro, against 3 %. The bank carries a correction of about
+       1.9 C_H, sized on the extracted macro, and the range ratio is met at the three locked corners.
+     - loop_delay bench, rows loop_rise_share and loop_fall_share (pending); osc bench, row range_ratio
    * - DR-4
      - A preset with the G4 loads off charges C to VDD and stretches the first half-period.
      - risks startup, duty
@@ -42,13 +42,15 @@ a second review of the plan, each checked here with the shortest simulation that
    * - DR-5
      - Off-currents rise 100 to 400 times from typical to fast and hot.
      - risks idd_fast_hot
-     - Measured per device before sizing. I_DLS is 0.66 pA at typical, 85 pA at fast_hot and 7.8 fA at slow_cold.
-     - dls_latch bench at the three corners
+     - Measured per device before sizing, and the supply current is budgeted at fast_hot first. The extracted macro
+       draws 27.2 pA at typical and 11.1 nA at fast_hot, 1.8 V.
+     - dls_latch bench at the three corners; rows idd_typical and idd_fast_hot
    * - DR-6
      - G3's header, gated by its own node, needs more gate than C_H.
      - blocks the ratio budget
-     - Eight 4/0.15 headers, the width bin with the most leakage per gate area. The extracted C_p of a and b is 40 fF
-       to 85 fF, most of it in the range bank, and the bank's correction is set on the extracted macro.
+     - The held node is sourced by a holder of 72 zero-bias 0.42/0.2 pfets through a 0.42/0.25 pfet hold switch, so
+       no gate sits on the node. The extracted C_p of a and b is 40 fF to 88 fF, most of it in the range bank, and
+       the bank's correction is set on the extracted macro.
      - osc bench on the extracted macro, row range_ratio; node_capacitance bench, its row pending
    * - DR-7
      - The three-parameter period equation misses terms over 10 %.
@@ -65,8 +67,9 @@ a second review of the plan, each checked here with the shortest simulation that
    * - DR-9
      - Power-up with ENABLE tied high can hold both nodes low.
      - risk in use
-     - G2 drives both nodes high when both sensors assert, and each sensor is reset by the other side's drive.
-     - powerup bench, a row of the project's own (met at typical)
+     - With both sensors asserted, G2 gives ra = rb = 0, which turns both hold switches on, so both nodes are held
+       high and the loop starts.
+     - powerup bench, row powerup of the project's own (6, 6 and 27 cycles at the three corners)
    * - DR-10
      - The supply sweep as one deck takes 13 CPU minutes or more.
      - risks CI time
@@ -78,15 +81,15 @@ a second review of the plan, each checked here with the shortest simulation that
      - Confirmed: a textbook DLS NOR never returned low at 1.2 V and 1.8 V with its input up to 0.5 V. dls_hyst has a
        reset input (``dls_hyst in rst out vdd vss``), driven by the other side's G3 drive so that it acts once G2 has
        latched. After the reset the output reads 0.030 V (typical), 0.150 V (slow_cold) and 0.011 V (fast_hot) at
-       1.8 V with the input back at 0.4 V.
-     - dls_hyst bench, row sensor_reset_1v8 of the project's own
+       1.8 V with the input back at 0.4 V. The reworked sensor has no footer, so the lock cannot arise and the
+       reset and its row were removed.
+     - dls_hyst bench, row sensor_rails
    * - SR-2
      - The loop cannot trigger on falling edges only, so its delay does not track the ramp.
      - risks range_ratio at the corners
      - Confirmed in kind: the sensor's and G2's rising edges are limited by devices at zero gate bias, not by the
-       footers. The ratio is met at typical by the bank's correction. Rising and falling edges are not yet budgeted
-       apart at the three corners.
-     - still open, listed in signoff/pending as loop_delay_budget
+       footers. Rising and falling edges are budgeted apart, and both are still over budget (see DR-3).
+     - loop_delay bench, rows loop_rise_share and loop_fall_share (pending)
 
 Findings on the first cut and on the revised rules
 --------------------------------------------------
@@ -123,27 +126,31 @@ footer and needs no reset (see the design notes).
    * - FC-4
      - Node capacitance of 28 fF to 30 fF against a C_H of 50 fF.
      - blocks range_ratio at the corners
-     - C_H is 300 fF. A 10 mV step in a scratch version of the dls_latch bench read about 12 fF of latch and
-       sensor on a held node at typical, and the extracted bank adds about 12 fF to ground. The step measurement
-       was not robust at the other corners, so no bench holds C_p yet.
-     - node-capacitance bench (pending); range_bank configuration (extracted)
+     - Open. C_H is 300 fF. The node capacitance is 8.6 fF to 12.7 fF on the schematics but 40 fF to 43 fF
+       (high range) and 84 fF to 88 fF (low range) on the drawn macro, from the bank's plate wiring.
+     - node_capacitance bench, row node_capacitance (pending); range_bank configuration (extracted)
    * - FC-5
      - Footers of 0.084 um2 spread I_DLS by two and stalled 13 of 30 samples.
      - blocks period_mismatch
-     - Sixteen 0.42/0.2 footers a side (1.3 um2). The 16 um2 target is not met, because the current density of a
-       0.2 um footer would then need a tenfold capacitor.
-     - mismatch bench (pending)
+     - Eight 0.42/0.2 footers a side (0.67 um2). I_DLS spreads by 0.14 a side. The 16 um2 target is not met,
+       because a 0.2 um footer of that area would need about twelve times the capacitor and would take the holder's
+       current past the fast_hot limit (design notes, footer area). The samples that stall now do so on their
+       levels (LV-1).
+     - mismatch bench, row period_mismatch (pending)
    * - FC-6
      - OUT edges of 45 us and 10 us.
      - blocks idd_fast_hot
-     - out_drive: three inverters with long-nfet-limited pull-downs. 0.83 ns and 1.45 ns, 0.27 pC an edge at
-       fast_hot, 1.8 V.
+     - out_drive: a starved first stage, a Schmitt trigger limited by long nfets, and a limited output inverter.
+       3.1 ns rising and 1.9 ns falling, 0.48 pC an edge at fast_hot, 1.8 V.
      - out_drive bench, rows drive_rise_fast_hot, drive_fall_fast_hot, drive_edge_charge; row idd_fast_hot
    * - FC-7
      - Mismatch capacitance typed from a density, delay from a loop deck that stalls.
      - risks a false period_mismatch
-     - The mismatch bench is being rebuilt on block benches of the same sample.
-     - mismatch bench (pending)
+     - The mismatch bench runs one deck a sample, which measures I_DLS, V_AB,H and V_DLS,L of each side and C of the
+       same sample's bank, and a second deck closes the same sample's blocks into the loop and takes each side's
+       delay from its trip to the other footer gate's rise within a budget of time steps (LV-4). A chain that
+       stalls leaves the sample without a period.
+     - mismatch bench
    * - FC-8
      - Block benches ran at each corner's own supply only.
      - process
@@ -154,21 +161,22 @@ footer and needs no reset (see the design notes).
      - A rising loop edge through an nfet header cannot meet 3 % of the high-range half-period.
      - blocks the delay rule
      - Every rising loop node is pulled up by a zero-bias pfet (sensor, G2) or a strong pfet (drive).
-     - loop-delay chain bench (pending); range_ratio at the three corners
+     - loop_delay bench, rows loop_rise_share and loop_fall_share (pending); range_ratio at the three corners
    * - RR-2
      - 4 um2 footers miss the mismatch target.
      - risks period_mismatch
-     - Not met: 1.3 um2 a side, for the reason given under FC-5.
-     - mismatch bench (pending)
+     - Not met: 0.67 um2 a side, for the reason given under FC-5.
+     - mismatch bench, row period_mismatch (pending)
    * - RR-3
      - A holder gated by its own node cannot meet both the dV and C_p rules.
      - blocks supply_sensitivity or range_ratio
-     - The holder's gate is VDD, and it is switched by an nfet gated by the hold signal.
-     - dls_latch bench (V_AB,H against VDD, node capacitance)
+     - The holder's gate is VDD, its node k is clamped by the G4 load, and a 0.42/0.25 pfet gated by ra (rb)
+       switches it onto the node.
+     - dls_latch bench (V_AB,H against VDD, row latch_dv_spread); node_capacitance bench
    * - RR-4
      - A 100 ns OUT edge costs 0.6 pC of load crowbar at fast_hot.
      - blocks idd_fast_hot
-     - OUT edges are under 2 ns at fast_hot.
+     - OUT edges are 3.1 ns and 1.9 ns at fast_hot, and an edge costs 0.48 pC with the load.
      - out_drive bench; row idd_fast_hot
 
 Review of the rework
@@ -233,3 +241,76 @@ periods later, each RANGE change gave one shortened half-period and then the new
      - risks a false current figure
      - The osc bench takes its current over whole periods from the second edge on, with the run control's step.
      - osc bench, idd rows
+
+Review of the drawn macro
+-------------------------
+
+The drawn macro was run from a clean clone and at points outside the locked corners (sf and fs at 0.5 V, 0.6 V and
+1.8 V, ff at 0.5 V and 70 C, ss at 1.8 V and 0 C, tt at 0 C and 70 C). The mismatch bench's samples and the supply
+sweep's points were read, and a one-stack deck measured the level sigma of candidate nfet stacks over 30 fixed-seed
+samples. LV-4 is mended in the mismatch bench; every other finding needs a new level scheme or loop edge and is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - LV-1
+     - The levels do not match. Each has about 34 mV of sigma from its four-high 0.42/0.15 nfet stack, the two do
+       not track, and 4 of 30 samples have dV at or below zero, so their sensor never trips.
+     - blocks period_mismatch, yield
+     - Open. Level stacks are to be sized from a one-stack mismatch bench for a sigma of dV of at most dV/8 a side.
+       Longer channels match far better at the same current (4 x 0.84/0.30 gives 6.6 mV).
+     - mismatch bench, row period_mismatch (pending)
+   * - LV-2
+     - At sf the sensor's zero-bias pull-ups carry a thirtieth of their typical current, so the sensor never trips
+       and the extracted macro stops after one OUT edge at sf, 0.5 V, 0 C.
+     - blocks operation at a kit corner
+     - Open.
+     - make crossings (dls_hyst at sf_0v5_cold and sf_1v8_cold), listed in signoff/pending
+   * - LV-3
+     - At ss, 1.8 V, 0 C drain leakage of the pfets with their gate at VDD sets both levels, and the frequency
+       doubles from 1.2 V to 1.8 V.
+     - blocks supply_sensitivity
+     - Open. Five attempts are recorded in the design notes (rows still open). No pfet drain at zero gate bias or
+       with its gate at VDD may sit more than about half the supply from its well.
+     - dls_latch bench, row latch_dv_spread; supply_sweep bench, row supply_sensitivity (both pending)
+   * - LV-4
+     - The mismatch bench set both loop delays to zero, while each loop edge is 13 % to 17 % of the high-range
+       half-period at typical.
+     - risks a false period_mismatch
+     - Mended in the bench. A second deck of each sample closes the same sample's blocks into the loop, with
+       out_latch, out_drive and the inv_1 load, and takes each side's delay from its node's trip to the other
+       footer gate's rise, with a budget of time steps. Both decks print every device's mismatch draw, and the
+       bench stops where they differ. The sample stays without a period where the chain stalls (7 of 30 at
+       typical), which gives LV-8 a count from the bench itself.
+     - mismatch bench, row period_mismatch (pending); make test prints each term's spread
+   * - LV-5
+     - The low range is 1.21 Hz at typical, 21 % above the 1 Hz limit, with a period spread of 0.42.
+     - risks freq_low_typical in production
+     - Open. The low range is to be centred near 2.5 Hz with the new levels.
+     - osc bench, row freq_low_typical
+   * - LV-6
+     - At fs, 0.5 V, 0 C the extracted macro's range ratio is 6.56, because the bank's correction is set for the loop
+       delay at the locked corners.
+     - risks range_ratio off the locked corners
+     - Open. The loop delay is to be made small or tracked.
+     - Not yet covered in the project. make crossings runs the blocks only, and the loop_delay rows are pending.
+   * - LV-7
+     - The range ratio holds at each corner's own supply only. The supply sweep's points give 7.84 to 8.96 at
+       typical, 6.77 to 9.09 at slow_cold and 7.75 to 8.22 at fast_hot.
+     - blocks range_ratio over the supply range
+     - Open, for the same loop delay as LV-6.
+     - Not yet covered. The supply_sweep bench prints each point's frequencies, and no row holds the ratio there.
+   * - LV-8
+     - The whole macro stalls under mismatch far more often than the block benches predict. Of 30 fixed-seed samples
+       of the whole macro on schematics, 15 oscillate, 6 give no edge after ENABLE and 8 stop after one to three
+       edges, with the sensor, G2 and the footer switch at a joint resting point.
+     - blocks period_mismatch, yield
+     - Open. A toggle that the sensor starts must complete whatever the node does next.
+     - In part. The mismatch bench's chain deck closes each sample's blocks into the loop, and 7 of 30 stall there
+       at typical. The project has no mismatch run of the whole macro netlist yet.

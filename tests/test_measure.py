@@ -404,3 +404,131 @@ def test_bad_command_line_fails(tmp_path):
     assert_fails(run([MEASURE, path, "--out", "v(out_low)", "--supply", "i(vdd_low)", "--enable", "v(enable)"]))
     assert_fails(run([MEASURE, path, "--vdd", "nan", "--out", "v(out_low)", "--supply", "i(vdd_low)",
                       "--enable", "v(enable)"]))
+
+
+# loop delay of one toggle
+
+TRIP = 0.3
+
+
+def toggle_traces(step=1e-4, stop=1.4):
+    # the node falls through the trip at 0.1 s and again at 1.3 s, is kicked up as its own gate
+    # falls at 1.31 s, and falls through the trip once more; the other gate rises at 1.315 s
+    node = [(0.0, 0.35), (0.2, 0.25), (0.3, 0.40), (1.31, 0.299), (1.3102, 0.35), (stop, 0.25)]
+    own = [(0.0, VDD), (1.3099, VDD), (1.3101, 0.0), (stop, 0.0)]
+    other = [(0.0, 0.0), (1.3149, 0.0), (1.3151, VDD), (stop, VDD)]
+    times = grid([node, own, other], stop, step)
+    return times, sample(node, times), sample(own, times), sample(other, times)
+
+
+def loop_delay(tmp_path, times, node, own, other, trip=TRIP, start=0.25):
+    script = tmp_path / "loop_delay.tcl"
+    lists = " ".join("{" + " ".join(repr(value) for value in values) + "}" for values in (times, node, own, other))
+    script.write_text(f"source {{{MEASURE}}}\n"
+                      f"set result [measure::loop_delay {lists} {trip} {VDD / 2} {start}]\n"
+                      "puts \"[dict get $result cross] [dict get $result delay]\"\n")
+    done = subprocess.run(["tclsh", script], capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout.split(), done.stderr
+
+
+def test_loop_delay_known_answer(tmp_path):
+    code, words, errors = loop_delay(tmp_path, *toggle_traces())
+    assert code == 0, errors
+    cross, delay = (float(word) for word in words)
+    assert cross == pytest.approx(1.3, abs=1e-9)
+    assert delay == pytest.approx(0.015, abs=1e-9)
+
+
+def test_loop_delay_swapped_gates_fail(tmp_path):
+    times, node, own, other = toggle_traces()
+    code, words, errors = loop_delay(tmp_path, times, node, other, own)
+    assert code != 0 and not words and "own gate" in errors
+
+
+def test_loop_delay_kick_is_no_trip(tmp_path):
+    # under 0.299 V the node crosses only after its own gate has fallen, so the crossing is
+    # carried on from its fall of 0.1 V/s before the toggle: 0.29 V at 1.40 s, not the kicked
+    # crossing near 1.364 s
+    code, words, errors = loop_delay(tmp_path, *toggle_traces(), trip=0.29)
+    assert code == 0, errors
+    cross, delay = (float(word) for word in words)
+    assert cross == pytest.approx(1.40, abs=1e-3)
+    assert delay == pytest.approx(1.315 - 1.40, abs=1e-3)
+
+
+def test_loop_delay_turn_without_fall_fails(tmp_path):
+    # a node that only rises before its own gate falls has no slope to carry on
+    times, node, own, other = toggle_traces()
+    flat = [0.40] * len(times)
+    code, words, errors = loop_delay(tmp_path, times, flat, own, other, trip=0.29)
+    assert code != 0 and not words and "without 20 mV of fall" in errors
+
+
+def test_loop_delay_other_gate_never_rising_fails(tmp_path):
+    times, node, own, _ = toggle_traces()
+    code, words, errors = loop_delay(tmp_path, times, node, own, [0.0] * len(times))
+    assert code != 0 and not words and "other gate" in errors
+
+
+def test_loop_delay_short_trace_fails(tmp_path):
+    times, node, own, other = toggle_traces()
+    code, words, errors = loop_delay(tmp_path, times, node[:-1], own, other)
+    assert code != 0 and not words and errors.strip()
+
+
+# spread of the period equation's terms over a mismatch run
+
+TERMS = ROOT / "tools" / "mismatch_terms.tcl"
+
+
+def terms(folder):
+    done = subprocess.run(["tclsh", TERMS, folder], capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_mismatch_terms_known_answer():
+    # three samples: two give a period, one has a held level under its trip
+    code, out, errors = terms(CASES / "mismatch_terms")
+    assert code == 0, errors
+    assert "3 samples: 2 give a period, 1 have a held level under their own trip, 0 stall" in out
+    assert "1 of the delays are carried on" in out
+    assert re.search(r"I_DLS\s+mean\s+2\.0000 pA\s+sigma/mean 0\.316", out)
+    assert re.search(r"delay\s+mean\s+20\.0000 ms\s+sigma 8\.16 ms, over the mean half-period 0\.008", out)
+    assert re.search(r"period\s+mean\s+2\.0000 s\s+sigma/mean 0\.707", out)
+
+
+def test_mismatch_terms_empty_folder_fails(tmp_path):
+    code, out, errors = terms(tmp_path)
+    assert code != 0 and "no sample's command.log" in errors
+
+
+def copy_cases(tmp_path):
+    for log in (CASES / "mismatch_terms").glob("*/command.log"):
+        target = tmp_path / log.parent.name
+        target.mkdir()
+        (target / "command.log").write_text(log.read_text())
+    return tmp_path
+
+
+def test_mismatch_terms_unparsed_value_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    log = folder / "typical_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("idls_a_pa = 1.0", "idls_a_pa = one"))
+    code, out, errors = terms(folder)
+    assert code != 0 and "unparsed line" in errors
+
+
+def test_mismatch_terms_missing_term_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    log = folder / "typical_sample_3" / "command.log"
+    log.write_text(log.read_text().replace("cab_low_pf = 3.0\n", ""))
+    code, out, errors = terms(folder)
+    assert code != 0 and "holds no cab_low_pf" in errors
+
+
+def test_mismatch_terms_sample_without_period_or_error_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    log = folder / "typical_sample_3" / "command.log"
+    log.write_text(log.read_text().split("Error:")[0])
+    code, out, errors = terms(folder)
+    assert code != 0 and "neither a period nor an error" in errors

@@ -335,6 +335,102 @@ proc measure::mean {times values start stop} {
     return [expr {0.5 * ($inner + $edge) / ($stop - $start)}]
 }
 
+# crossings of a level, linearly placed between points, after a start time
+proc measure::crossings {times values level direction start} {
+    set found {}
+    set last_time {}
+    foreach time $times value $values {
+        if {$last_time ne {} && $time > $start} {
+            if {($direction eq "rise" && $last_value < $level && $value >= $level)
+                    || ($direction eq "fall" && $last_value > $level && $value <= $level)} {
+                set crossing [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+                if {$crossing > $start} {
+                    lappend found $crossing
+                }
+            }
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $found
+}
+
+# loop delay of one toggle, from the node's fall through its trip before its own footer gate
+# falls through half the supply, to the other gate's rise through half
+# The gate edges of a toggle couple into the node, so a crossing after the own gate has
+# turned is a kick and never the trip. Where the sensor of a mismatch sample fires before
+# its node reaches the trip measured on the slow ramp, the crossing is placed where the
+# node's last 15 mV of fall, carried on at its slope, meets the trip, and the delay is then
+# negative: it is the time the toggle takes against the ramp to the trip that the period
+# equation counts, so the equation still holds.
+proc measure::loop_delay {times node own other trip half start} {
+    set count [llength $times]
+    if {$count < 2 || [llength $node] != $count || [llength $own] != $count || [llength $other] != $count} {
+        fail "the node and gate traces must hold as many points as the time, at least two"
+    }
+    set own_falls [crossings $times $own $half fall $start]
+    if {![llength $own_falls]} {
+        fail "the own gate never falls through $half V after [format %.6g $start] s"
+    }
+    set own_time [lindex $own_falls 0]
+
+    set lowest {}
+    foreach time $times value $node {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time > $own_time} {
+            break
+        }
+        if {$lowest eq {} || $value < $lowest} {
+            set lowest $value
+        }
+    }
+    if {$lowest eq {}} {
+        fail "the trace holds no point between [format %.6g $start] s and the own gate's fall"
+    }
+
+    set cross {}
+    foreach crossing [crossings $times $node $trip fall $start] {
+        if {$crossing <= $own_time} {
+            set cross $crossing
+        }
+    }
+    set extrapolated 0
+    if {$cross eq {}} {
+        set upper {}
+        set lower {}
+        foreach crossing [crossings $times $node [expr {$lowest + 20e-3}] fall $start] {
+            if {$crossing <= $own_time} {
+                set upper $crossing
+            }
+        }
+        foreach crossing [crossings $times $node [expr {$lowest + 5e-3}] fall $start] {
+            if {$crossing <= $own_time} {
+                set lower $crossing
+            }
+        }
+        if {$upper eq {} || $lower eq {} || !($lower > $upper)} {
+            fail [format "the node turns at %.5g V, above its trip of %.5g V, without 20 mV of fall before its own gate falls at %.6g s" \
+                $lowest $trip $own_time]
+        }
+        set slope [expr {15e-3 / ($lower - $upper)}]
+        set cross [expr {$lower + ($lowest + 5e-3 - $trip) / $slope}]
+        set extrapolated 1
+    }
+
+    set other_rises [crossings $times $other $half rise [expr {min($cross, $own_time)}]]
+    if {![llength $other_rises]} {
+        fail [format "the other gate never rises through %.5g V after the trip crossing at %.6g s" $half $cross]
+    }
+    set other_time [lindex $other_rises 0]
+    set delay [expr {$other_time - $cross}]
+    if {!$extrapolated && !($delay > 0)} {
+        fail [format "the loop delay is not positive: %.4g s" $delay]
+    }
+    return [dict create cross $cross own $own_time other $other_time delay $delay extrapolated $extrapolated lowest $lowest]
+}
+
 # oscillation figures
 
 # too few cycles raise the error code {MEASURE CYCLES n} so that the caller

@@ -1,5 +1,7 @@
 # low-range period of one mismatch sample through the two-sided period equation
 #   T = C (dV_a + dV_b) (1/I_a + 1/I_b) + t_a (1 + I_a/I_b) + t_b (1 + I_b/I_a)
+# The levels, I_DLS and C come from the level deck, and t_a and t_b from a chain of the same
+# sample's blocks in a second deck.
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -20,6 +22,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
         stop "$name is not set"
     }
+}
+if {[catch {measure::bench_supply} supply]} {
+    stop $supply
 }
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
@@ -50,45 +55,145 @@ set fall_b [expr {$park_b + $move}]
 set rise_b [expr {$fall_b + $ramp + $hold}]
 set finish [expr {$rise_b + $ramp + $hold}]
 
-# deck
+# mismatch probes of the blocks that both decks hold
+# Every device of these blocks prints its threshold shift or its capacitance in both decks,
+# and the chain is used only where each value is the same as in the level deck.
+proc netlist_lines {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set line [string tolower [string trim $line]]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne {} && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc mismatch_probes {netlist bench} {
+    set devices [dict create]
+    set name {}
+    foreach line [netlist_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set devices $name {}
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set name {}
+        } elseif {$name ne {} && [string index $line 0] eq "x"} {
+            set model [lindex [lsearch -all -inline -not $words *=*] end]
+            dict lappend devices $name [list [lindex $words 0] $model]
+        }
+    }
+
+    set probes {}
+    foreach line [netlist_lines $bench] {
+        set words [regexp -all -inline {\S+} $line]
+        set cell [lindex $words end]
+        if {[string index $line 0] ne "x" || ![dict exists $devices $cell]} {
+            continue
+        }
+        foreach device [dict get $devices $cell] {
+            lassign $device instance model
+            switch -glob -- $model {
+                sky130_fd_pr__nfet_* - sky130_fd_pr__pfet_* {
+                    lappend probes "@m.[lindex $words 0].$instance.m$model\[delvto\]"
+                }
+                sky130_fd_pr__cap_mim_* {
+                    lappend probes "@c.[lindex $words 0].$instance.c1\[capacitance\]"
+                }
+                default {
+                    stop "no mismatch probe for $model in $cell"
+                }
+            }
+        }
+    }
+    if {![llength $probes]} {
+        stop "no device of [file tail $bench] was found in $netlist"
+    }
+    return $probes
+}
+
+proc write_deck {path title parameters fragment probes} {
+    global env cells
+    set deck [open $path w]
+    puts $deck $title
+    puts $deck ".include $env(SIGNOFF_HEADER)"
+    puts $deck ".include $env(SIGNOFF_NETLIST)"
+    puts $deck ".include $cells"
+    dict for {name value} $parameters {
+        puts $deck ".param $name = [format %.6g $value]"
+    }
+    puts $deck [read_text $fragment]
+    puts $deck ".control"
+    foreach probe $probes {
+        puts $deck "print $probe"
+    }
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+}
+
+# one ngspice run, its options, and the values of its mismatch probes
+proc run_deck {folder name} {
+    set log [file join $folder $name.log]
+    set failed [catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"} message]
+    if {[catch {read_text $log} text]} {
+        stop "ngspice left no log in $folder: $text"
+    }
+    set options [dict create]
+    set probes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match -nocase "*timestep too small*" $line]} {
+            stop "ngspice reported '[string trim $line]', see $log"
+        }
+        if {[regexp {^([a-z_]+) = (.*)$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                stop "unparsed line in $log: $line"
+            }
+            dict set options $key $value
+        }
+        if {[regexp {^(@\S+) = (\S+)$} $line -> key value]} {
+            dict set probes $key $value
+        }
+    }
+    if {$failed} {
+        stop "ngspice failed in $folder: [string range $message 0 200], see $log"
+    }
+    foreach key {gmin abstol} {
+        if {![dict exists $options $key]} {
+            stop "$name.sp printed no $key"
+        }
+        if {[dict get $options $key] > 1e-15} {
+            stop "$name.sp runs with $key = [dict get $options $key]"
+        }
+    }
+    return [list $options $probes]
+}
+
+# level deck
 set folder $env(SIGNOFF_DIR)
 file mkdir $folder
-set deck [open [file join $folder run.sp] w]
-puts $deck "rastik mismatch sample, latch levels, sensor trips and bank capacitance"
-puts $deck ".include $env(SIGNOFF_HEADER)"
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-puts $deck ".include $cells"
+set level_fragment [file join $root benches mismatch_sample.spice]
+set chain_fragment [file join $root benches mismatch_chain.spice]
+set probes [mismatch_probes $env(SIGNOFF_NETLIST) $level_fragment]
+set parameters [dict create]
 foreach name {low top bottom held move ramp swap level_end_a park_a fall_a rise_a level_end_b park_b fall_b rise_b} {
-    puts $deck ".param $name = [format %.6g [set $name]]"
+    dict set parameters $name [set $name]
 }
-puts $deck ".param stop = [format %.6g $finish]"
-puts $deck ".param step_limit = 10m"
-puts $deck [read_text [file join $root benches mismatch_sample.spice]]
-puts $deck ".end"
-close $deck
-
-# run
-if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-    stop "ngspice failed in $folder: [string range $message 0 200]"
-}
-set log [file join $folder run.log]
-set options [dict create]
-foreach line [split [read_text $log] \n] {
-    if {[regexp -nocase {^\s*error\M} $line] || [string match -nocase "*timestep too small*" $line]} {
-        stop "ngspice reported '[string trim $line]', see $log"
-    }
-    if {[regexp {^([a-z_]+) = (.*)$} $line -> name value]} {
-        if {![string is double -strict $value]} {
-            stop "unparsed line in $log: $line"
-        }
-        dict set options $name $value
-    }
-}
+dict set parameters stop $finish
+dict set parameters step_limit 0.01
+write_deck [file join $folder run.sp] "rastik mismatch sample, latch levels, sensor trips and bank capacitance" \
+    $parameters $level_fragment $probes
+lassign [run_deck $folder run] options level_draws
 foreach name {gmin abstol} {
-    if {![dict exists $options $name]} {
-        stop "the deck printed no $name"
-    }
     puts [measure::line $name [dict get $options $name]]
+}
+foreach probe $probes {
+    if {![dict exists $level_draws $probe]} {
+        stop "the level deck printed no $probe"
+    }
 }
 
 if {[catch {measure::read_raw [file join $folder sample.raw] {v(a) v(b) v(sa) v(sb) i(vforce_a) i(vforce_b)}} trace]} {
@@ -215,11 +320,71 @@ if {$capacitance <= 0} {
     stop [format "a-b capacitance is not positive: %.4g F" $capacitance]
 }
 
-# No bench measures the loop delays yet, so both are zero and the period is the ramp time alone.
-set delay_a 0
-set delay_b 0
+# chain deck
+# Each node is discharged by its own footer through the bank, so it falls through its trip at
+# its own slope, and the footer loses drive as its gate falls, as in the macro. The first step
+# limit lets the faster node move 0.2 mV a step, and a run is taken once the step is under a
+# fifth of the shorter toggle; otherwise the chain runs again at a fifteenth of it.
+set half_a [expr {2 * $capacitance * $swing_a / $current_a}]
+set half_b [expr {2 * $capacitance * $swing_b / $current_b}]
+set step [expr {0.2e-3 * $capacitance / max($current_a, $current_b)}]
+set half_supply [expr {0.5 * $supply}]
+set passes 0
+while 1 {
+    incr passes
+    set budget [expr {int(4 * max($half_a, $half_b) / $step) + 2000}]
+    write_deck [file join $folder chain.sp] "rastik mismatch sample, loop delays of a chain of the same blocks" \
+        [dict create step_limit $step budget $budget] $chain_fragment $probes
+    lassign [run_deck $folder chain] options chain_draws
+    foreach probe $probes {
+        if {![dict exists $chain_draws $probe]} {
+            stop "the chain deck printed no $probe"
+        }
+        if {[dict get $chain_draws $probe] ne [dict get $level_draws $probe]} {
+            stop "$probe is [dict get $level_draws $probe] in the level deck and [dict get $chain_draws $probe] in the chain deck"
+        }
+    }
+
+    if {[catch {measure::read_raw [file join $folder chain.raw] {v(enable) v(a) v(b) v(ra) v(rb)}} chain]} {
+        stop $chain
+    }
+    set times [dict get $chain time]
+    set enabled [measure::crossings $times [dict get $chain v(enable)] $half_supply rise 0]
+    if {![llength $enabled]} {
+        stop "ENABLE never rose through $half_supply V in the chain deck"
+    }
+
+    # b falls first after ENABLE, then a
+    if {[catch {measure::loop_delay $times [dict get $chain v(b)] [dict get $chain v(rb)] [dict get $chain v(ra)] \
+            $trip_b $half_supply [lindex $enabled 0]} toggle_b]} {
+        stop "loop delay of b: $toggle_b"
+    }
+    if {[catch {measure::loop_delay $times [dict get $chain v(a)] [dict get $chain v(ra)] [dict get $chain v(rb)] \
+            $trip_a $half_supply [dict get $toggle_b other]} toggle_a]} {
+        stop "loop delay of a: $toggle_a"
+    }
+    set delay_a [dict get $toggle_a delay]
+    set delay_b [dict get $toggle_b delay]
+    # a carried-on crossing can fall after the toggle, so the step is set by the span from the
+    # earlier of the crossing and the own gate's fall to the other gate's rise
+    set spans {}
+    foreach toggle [list $toggle_a $toggle_b] {
+        lappend spans [expr {[dict get $toggle other] - min([dict get $toggle cross], [dict get $toggle own])}]
+    }
+    set shortest [tcl::mathfunc::min {*}$spans]
+    if {$step <= $shortest / 5} {
+        break
+    }
+    if {$passes >= 3} {
+        stop [format "the step limit did not settle in 3 chain runs (%.4g s against a toggle of %.4g s)" $step $shortest]
+    }
+    set step [expr {$shortest / 15}]
+}
+
 set period [expr {$capacitance * ($swing_a + $swing_b) * (1.0 / $current_a + 1.0 / $current_b)
                   + $delay_a * (1 + $current_a / $current_b) + $delay_b * (1 + $current_b / $current_a)}]
 puts [measure::line delay_a_s $delay_a]
 puts [measure::line delay_b_s $delay_b]
+puts [measure::line delay_a_carried [dict get $toggle_a extrapolated]]
+puts [measure::line delay_b_carried [dict get $toggle_b extrapolated]]
 puts [measure::line period_s $period]

@@ -10,7 +10,9 @@ Every block is hand-written SPICE on the kit's transistors. The held level V_AB,
 set by the same pair of devices (zero-bias 0.42/0.2 pfets against four-high stacks of 0.42/0.15 nfets), so that corner
 and supply move both alike. Each of the five blocks is drawn by a Magic script and signed off extracted on its own,
 and layout/rastik.tcl assembles them into the macro, whose extracted netlist carries every row of the macro in
-signoff/rastik.toml. The block benches and the mismatch run use the blocks' schematics. The behavioural model and the
+signoff/rastik.toml. The block benches and the mismatch run use the blocks' schematics. The mismatch bench runs two
+decks a sample: one measures I_DLS, V_AB,H and V_DLS,L of each side and C, and one closes the same sample's blocks into
+the loop and measures each side's loop delay. The behavioural model and the
 datasheet are not built. Rows still missed are in Results and in signoff/pending.
 
 ## Block diagram
@@ -118,7 +120,7 @@ ENABLE, and the supply current as 50 ms means.
     make          # osc bench at typical: its figures, and build/osc_typical.png of OUT and the supply current
     make layout   # build/gds/*.gds of the drawn blocks and the macro from layout/*.tcl (never committed)
     make crossings  # the block benches at the crossings of the corners, outside CI (doc/corner_crossings.rst)
-    make test     # pytest tests of the measurement, the layout, then signoff run on every configuration in signoff/, then signoff/pending
+    make test     # pytest tests of the measurement, the layout, then signoff run on every configuration in signoff/, the spread of each term of the period equation over the mismatch samples (tools/mismatch_terms.tcl), then signoff/pending
 
 `make plots` copies the osc plot and the macro's layout picture into doc/ after `make`; the committed
 doc/osc_typical.png (osc bench at typical on the extracted macro) and doc/rastik_layout.png were made that way on
@@ -136,11 +138,12 @@ commit a9c2b22.
 | Magic | the layout scripts in layout/, in batch |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (tools/layout_png.py) |
 | tclsh 8.6 | measurement (tools/measure.tcl) and the command benches |
-| python3 with pytest | tests of the measurement; matplotlib for `make` only |
+| python3 with pytest and matplotlib | tests of the measurement, and the plot of `make`; both pinned in requirements.txt, which make installs |
 | make | the commands above |
 
-.ci/run installs make, Tcl and pytest, checks that ngspice, Magic and signoff are present, and
-runs `make test`.
+.ci/run installs make and Tcl, checks that ngspice, Magic and signoff are present, and runs the main job `make`
+and then `make test`. Both make targets install the pinned Python packages first. Magic's output from the layout
+scripts goes to build/logs/, and is printed only when a script fails.
 
 A clean clone's .ci/run of commit 7ac2163 took 542 s on this 8-core machine. The osc bench runs each range as a
 deck of its own, and the longest bench is the supply sweep at slow_cold.
