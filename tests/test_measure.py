@@ -510,25 +510,17 @@ def copy_cases(tmp_path):
     return tmp_path
 
 
-def test_mismatch_terms_unparsed_value_fails(tmp_path):
+@pytest.mark.parametrize("sample, old, new, message", [
+    ("typical_sample_1", "idls_a_pa = 1.0", "idls_a_pa = one", "unparsed line"),
+    ("typical_sample_3", "cab_low_pf = 3.0\n", "", "holds no cab_low_pf"),
+    ("typical_sample_3", "Error: held level not above the trip level, dV_a = -0.02 V and dV_b = 0.08 V\n", "",
+     "neither a period nor an error"),
+])
+def test_mismatch_terms_broken_log_fails(tmp_path, sample, old, new, message):
     folder = copy_cases(tmp_path)
-    log = folder / "typical_sample_1" / "command.log"
-    log.write_text(log.read_text().replace("idls_a_pa = 1.0", "idls_a_pa = one"))
+    log = folder / sample / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
     code, out, errors = terms(folder)
-    assert code != 0 and "unparsed line" in errors
-
-
-def test_mismatch_terms_missing_term_fails(tmp_path):
-    folder = copy_cases(tmp_path)
-    log = folder / "typical_sample_3" / "command.log"
-    log.write_text(log.read_text().replace("cab_low_pf = 3.0\n", ""))
-    code, out, errors = terms(folder)
-    assert code != 0 and "holds no cab_low_pf" in errors
-
-
-def test_mismatch_terms_sample_without_period_or_error_fails(tmp_path):
-    folder = copy_cases(tmp_path)
-    log = folder / "typical_sample_3" / "command.log"
-    log.write_text(log.read_text().split("Error:")[0])
-    code, out, errors = terms(folder)
-    assert code != 0 and "neither a period nor an error" in errors
+    assert code != 0 and message in errors

@@ -54,7 +54,7 @@ datasheet are not built. Rows still missed are in Results and in signoff/pending
 
 ## Results
 
-Figures are from the clean-clone run of .ci/run on commit 7ac2163 (`make test`, 542 s, SIGNOFF PASS for each drawn
+Figures are from the clean-clone run of .ci/run on commit 52cb0c4 on 2026-12-24 (`make` and `make test`, 892 s, SIGNOFF PASS for each drawn
 block and for the drawn macro in signoff/macro.toml, SIGNOFF OPEN for signoff/rastik.toml). The rows of the
 specification and powerup, loop_rise_share, loop_fall_share and node_capacitance run on the drawn macro's extracted
 netlist. The other block rows and the mismatch run use the blocks' schematics. The supply current includes the
@@ -71,7 +71,7 @@ leakage of the inverter load. Rows marked open stand in signoff/pending with the
 | supply_sensitivity | at most 30 %/V | 3.9 %/V (low), 14.9 %/V (high) | 83.2 %/V, 85.3 %/V | 3.3 %/V, 4.2 %/V | extracted | open at slow_cold |
 | duty_cycle | 40 % to 60 % | 50.0 %, 50.4 % | 49.9 %, 50.6 % | 50.1 %, 50.2 % | extracted | met |
 | startup | at most 2 periods | 0.27, 0.28 | 0.27, 0.29 | 0.27, 0.28 | extracted | met |
-| period_mismatch | sigma/mean at most 0.15 | 4 of 30 samples give no period | | | schematic | open |
+| period_mismatch | sigma/mean at most 0.15 | 11 of 30 samples give no period (4 have a held level under their trip, 7 stall in the chain deck); 0.38 over the other 19 | | | schematic | open |
 | model_agreement | at most 10 % | model not built | | | | open |
 | powerup (own row) | at least 4 cycles | 6 | 6 | 27 | extracted | met |
 | loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 13.7 % to 16.9 % | 16.4 % to 47.4 % | 12.9 % to 16.6 % | extracted | open |
@@ -145,10 +145,12 @@ commit a9c2b22.
 and then `make test`. Both make targets install the pinned Python packages first. Magic's output from the layout
 scripts goes to build/logs/, and is printed only when a script fails.
 
-A clean clone's .ci/run of commit 7ac2163 took 542 s on this 8-core machine. The osc bench runs each range as a
-deck of its own, and the longest bench is the supply sweep at slow_cold.
+A clean clone's .ci/run of commit 52cb0c4 took 892 s on this 8-core machine. The osc bench runs each range as a
+deck of its own, and the longest benches are the supply sweep at slow_cold and the mismatch bench's 30 samples of two
+decks each. The supply sweep runs four of its points at once (tools/supply_sweep.tcl), since one at a time its
+slow_cold points, of 200 s to 460 s each, would take about 85 minutes.
 
 ## Documents
 
-doc/design_review.rst holds the review tables of the plan, of the first cut and of the rework, with the test or run that covers each
+doc/design_review.rst holds the review tables of the plan, of the first cut, of the rework and of the drawn macro, with the test or run that covers each
 finding. doc/design_notes.rst holds each design failure met, with its cause and fix.
