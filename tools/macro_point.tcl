@@ -1,22 +1,8 @@
 # one macro in one range at one supply, as a deck of its own, for the osc bench and the supply sweep
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval macro_point {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-}
-
-proc macro_point::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc macro_point::check_environment {names} {
-    global env
-    foreach name $names {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
 }
 
 # The run control is written inline, because ngspice fails to parse 'stop when time' in a
@@ -32,8 +18,8 @@ proc macro_point::write_deck {folder title supply level} {
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $cells"
     puts $deck ".param supply=$supply range_level=$level"
-    puts $deck [read_text [file join $root benches supply_point.spice]]
-    puts $deck [read_text [file join $root benches run_from_preset.inc]]
+    puts $deck [measure::read_text [file join $root benches supply_point.spice]]
+    puts $deck [measure::read_text [file join $root benches run_from_preset.inc]]
     puts $deck ".end"
     close $deck
 }
@@ -45,7 +31,7 @@ proc macro_point::command {folder} {
 
 # the gmin and abstol lines that the run control echoes, from a finished run's log
 proc macro_point::tolerances {folder} {
-    set log [read_text [file join $folder run.log]]
+    set log [measure::read_text [file join $folder run.log]]
     set lines {}
     foreach name {gmin abstol} {
         if {![regexp -line "^$name = (\\S+)\$" $log line]} {

@@ -104,14 +104,27 @@ proc measure::finite {value} {
     expr {![catch {expr {abs($value) < Inf}} inside] && $inside}
 }
 
-# the corner supply of a bench's post step, whose run folder must be set too
-proc measure::bench_supply {} {
+proc measure::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# environment variables that a bench's command needs
+proc measure::check_environment {names} {
     global env
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    foreach name $names {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
+}
+
+# the corner supply of a bench's post step, whose run folder must be set too
+proc measure::bench_supply {} {
+    global env
+    check_environment {SIGNOFF_DIR SIGNOFF_VDD}
     set vdd $env(SIGNOFF_VDD)
     if {![string is double -strict $vdd] || ![finite $vdd] || $vdd <= 0} {
         error "SIGNOFF_VDD must be a positive number of volts, not $vdd"

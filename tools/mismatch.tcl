@@ -11,17 +11,8 @@ proc stop {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists env($name)]} {
-        stop "$name is not set"
-    }
+if {[catch {measure::check_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}} message]} {
+    stop $message
 }
 if {[catch {measure::bench_supply} supply]} {
     stop $supply
@@ -60,7 +51,7 @@ set finish [expr {$rise_b + $ramp + $hold}]
 # and the chain is used only where each value is the same as in the level deck.
 proc netlist_lines {path} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         set line [string tolower [string trim $line]]
         if {[string index $line 0] eq "+" && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
@@ -125,7 +116,7 @@ proc write_deck {path title parameters fragment probes} {
     dict for {name value} $parameters {
         puts $deck ".param $name = [format %.6g $value]"
     }
-    puts $deck [read_text $fragment]
+    puts $deck [measure::read_text $fragment]
     puts $deck ".control"
     foreach probe $probes {
         puts $deck "print $probe"
@@ -139,7 +130,7 @@ proc write_deck {path title parameters fragment probes} {
 proc run_deck {folder name} {
     set log [file join $folder $name.log]
     set failed [catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"} message]
-    if {[catch {read_text $log} text]} {
+    if {[catch {measure::read_text $log} text]} {
         stop "ngspice left no log in $folder: $text"
     }
     set options [dict create]

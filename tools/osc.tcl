@@ -8,7 +8,7 @@ proc stop {message} {
     exit 1
 }
 
-if {[catch {macro_point::check_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT}} message]} {
+if {[catch {measure::check_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT}} message]} {
     stop $message
 }
 set supply $env(SIGNOFF_VDD)

@@ -11,7 +11,7 @@ proc stop {message} {
     exit 1
 }
 
-if {[catch {macro_point::check_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}} message]} {
+if {[catch {measure::check_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}} message]} {
     stop $message
 }
 
