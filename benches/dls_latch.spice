@@ -72,9 +72,17 @@ let currents[0] = $idls_0v5
 let currents[1] = $idls_0v6
 let currents[2] = $idls_1v2
 let currents[3] = $idls_1v8
-let dv_spread = 100 * (vecmax(dvs) - vecmin(dvs)) / $dv_0v6
+let dv_min_mv = 1000 * vecmin(dvs)
+echo "dv_min_mv = $&dv_min_mv"
+
+* a spread over a dV that is not positive would read as small, so it is left out
+if vecmin(dvs) > 0
+  let dv_spread = 100 * (vecmax(dvs) - vecmin(dvs)) / $dv_0v6
+  echo "dv_spread_pct = $&dv_spread"
+else
+  echo "no dv_spread_pct, as dV is not positive at every supply"
+end
 let idls_spread = 100 * (vecmax(currents) - vecmin(currents)) / $idls_0v6
-echo "dv_spread_pct = $&dv_spread"
 echo "idls_spread_pct = $&idls_spread"
 .endc
 .end

@@ -4,6 +4,10 @@ rastik node_capacitance: capacitance between a and b, and node capacitance of a 
 * not converge and falls back to a transient one that leaves a and b near 0.07 V.
 .option gmin=1e-15 abstol=1e-15
 
+* a reading frequency of zero lets the deck choose its own, and the model bench sets one
+.param read_hz = 0
+.csparam read_hz = {read_hz}
+
 * supplies, each macro with its own load
 vdd_low vdd_low 0 {vdd}
 vdd_high vdd_high 0 {vdd}
@@ -125,36 +129,68 @@ end
 * floating plates and wells join through leakage at low frequency. The node conductance
 * does not bias the result, because the matrix is inverted exactly.
 set figures = ( c_low c_high cp_a_low cp_b_low cp_a_high cp_b_high )
-let index = points - 2
 let chosen = -1
-while index >= 0
-  let flat = 0
-  if c_low[index] > 4 * c_high[index] and c_low[index + 1] > 4 * c_high[index + 1]
-    let flat = 1
+if read_hz > 0
+
+  * at a given frequency, the nearest point on a log scale, with the move to the next decade
+  let index = 0
+  let nearest = 1e9
+  while index < points - 1
+    let distance = abs(log10(real(frequency[index]) / read_hz))
+    if distance < nearest
+      let nearest = distance
+      let chosen = index
+    end
+    let index = index + 1
+  end
+  if chosen >= 0
     let worst = 0
     foreach figure $figures
       let values = $figure
-      let lower = values[index]
-      let upper = values[index + 1]
-      if not (lower > 0 and upper > 0)
-        let flat = 0
-      else
-        let move = abs(upper - lower) / lower * 100
-        if move > worst
-          let worst = move
-        end
+      let lower = values[chosen]
+      let upper = values[chosen + 1]
+      if not (lower > 0)
+        echo "Error: $figure is not positive at $&read_hz Hz"
+        quit 1
+      end
+      let move = abs(upper - lower) / lower * 100
+      if move > worst
+        let worst = move
       end
     end
-    if worst > 2
-      let flat = 0
-    end
-  end
-  if flat = 1
-    let chosen = index
     let drift = worst
-    break
   end
-  let index = index - 1
+else
+  let index = points - 2
+  while index >= 0
+    let flat = 0
+    if c_low[index] > 4 * c_high[index] and c_low[index + 1] > 4 * c_high[index + 1]
+      let flat = 1
+      let worst = 0
+      foreach figure $figures
+        let values = $figure
+        let lower = values[index]
+        let upper = values[index + 1]
+        if not (lower > 0 and upper > 0)
+          let flat = 0
+        else
+          let move = abs(upper - lower) / lower * 100
+          if move > worst
+            let worst = move
+          end
+        end
+      end
+      if worst > 2
+        let flat = 0
+      end
+    end
+    if flat = 1
+      let chosen = index
+      let drift = worst
+      break
+    end
+    let index = index - 1
+  end
 end
 if chosen < 0
   echo "Error: no decade from 1 mHz to 1 MHz keeps every figure positive and within 2 % over the next decade"

@@ -524,3 +524,90 @@ def test_mismatch_terms_broken_log_fails(tmp_path, sample, old, new, message):
     log.write_text(text.replace(old, new))
     code, out, errors = terms(folder)
     assert code != 0 and message in errors
+
+
+# discharge current over a swing, from the falling and the rising ramp of a forced node
+
+SWING_FALL = 1.0
+SWING_RISE = 6.0
+SWING_RAMP = 4.0
+SWING_TOP = 0.7
+SWING_BOTTOM = 0.1
+CURRENT = 1.3e-12
+SCALE = 0.1
+CAPACITIVE = 0.5e-12
+
+
+def footer_current(level):
+    return CURRENT * math.exp(level / SCALE)
+
+
+def ramp_traces(step=1e-3, stop=10.5, lag=0.0):
+    # the node follows the ramps, the source carries the footer current and a capacitive
+    # current of one sign while the node falls and of the other while it rises
+    node = [(0.0, SWING_TOP), (SWING_FALL, SWING_TOP), (SWING_FALL + SWING_RAMP, SWING_BOTTOM),
+            (SWING_RISE, SWING_BOTTOM), (SWING_RISE + SWING_RAMP, SWING_TOP), (stop, SWING_TOP)]
+    times = [index * step for index in range(int(round(stop / step)) + 1)]
+    levels = sample(node, [time - lag for time in times])
+    force = []
+    for time, level in zip(times, levels):
+        if SWING_FALL < time < SWING_FALL + SWING_RAMP:
+            capacitive = CAPACITIVE
+        elif SWING_RISE < time < SWING_RISE + SWING_RAMP:
+            capacitive = -CAPACITIVE
+        else:
+            capacitive = 0.0
+        force.append(-footer_current(level) + capacitive)
+    return times, levels, force
+
+
+def swing_current(tmp_path, times, node, force, low=0.25, high=0.45, fall=SWING_FALL, rise=SWING_RISE):
+    script = tmp_path / "swing_current.tcl"
+    lists = " ".join("{" + " ".join(repr(value) for value in values) + "}" for values in (times, node, force))
+    script.write_text(f"source {{{MEASURE}}}\n"
+                      f"puts [measure::swing_current {lists} {fall} {rise} {SWING_RAMP} {SWING_TOP} "
+                      f"{SWING_BOTTOM} {low} {high}]\n")
+    done = subprocess.run(["tclsh", script], capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout.split(), done.stderr
+
+
+def test_swing_current_known_answer(tmp_path):
+    # harmonic mean of I0 exp(v / V1) over low to high
+    low, high = 0.25, 0.45
+    expected = CURRENT * (high - low) / SCALE / (math.exp(-low / SCALE) - math.exp(-high / SCALE))
+    code, words, errors = swing_current(tmp_path, *ramp_traces(), low=low, high=high)
+    assert code == 0, errors
+    assert float(words[0]) == pytest.approx(expected, rel=1e-3)
+    assert float(words[0]) > 1.5 * footer_current(low)
+
+
+def test_swing_current_swapped_ramps_fail(tmp_path):
+    code, words, errors = swing_current(tmp_path, *ramp_traces(), fall=SWING_RISE, rise=SWING_FALL)
+    assert code != 0
+    assert "ramp" in errors
+
+
+def test_swing_current_lagging_node_fails(tmp_path):
+    code, words, errors = swing_current(tmp_path, *ramp_traces(lag=0.1))
+    assert code != 0
+    assert "the node sits at" in errors
+
+
+def test_swing_current_wrong_sign_fails(tmp_path):
+    times, node, force = ramp_traces()
+    code, words, errors = swing_current(tmp_path, times, node, [-value for value in force])
+    assert code != 0
+    assert "not positive" in errors
+
+
+def test_swing_current_short_trace_fails(tmp_path):
+    times, node, force = ramp_traces(stop=8.0)
+    code, words, errors = swing_current(tmp_path, times, node, force)
+    assert code != 0
+    assert "does not hold both ramps" in errors
+
+
+def test_swing_current_swing_outside_ramps_fails(tmp_path):
+    code, words, errors = swing_current(tmp_path, *ramp_traces(), high=0.75)
+    assert code != 0
+    assert "not within the ramps" in errors

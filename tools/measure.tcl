@@ -6,6 +6,7 @@ namespace eval measure {
     variable header_keys {Title Date Command Plotname Flags {No. Variables} {No. Points} Dimensions Option Options}
     variable required_keys {Title Date Plotname Flags {No. Variables} {No. Points}}
     variable figure_names {full_cycles period_s freq_hz duty_pct first_edge_periods second_edge_periods idd_pa}
+    variable swing_bins 20
 }
 
 proc measure::fail {message {code {}}} {
@@ -442,6 +443,45 @@ proc measure::loop_delay {times node own other trip half start} {
         fail [format "the loop delay is not positive: %.4g s" $delay]
     }
     return [dict create cross $cross own $own_time other $other_time delay $delay extrapolated $extrapolated lowest $lowest]
+}
+
+# net discharge current of a forced node over a swing, from a falling and a rising ramp
+# At one node voltage both ramps carry the same capacitive current with opposite signs, so
+# their mean is the net current there. The node falls at (C + C_p) dv/dt = I(v), so the
+# current that gives the same fall time over low to high is the harmonic mean of I(v).
+# The source delivers the current, so its branch current is negative, and the node must
+# follow each ramp within 5 mV where it is read.
+proc measure::swing_current {times node force fall rise ramp top bottom low high} {
+    variable swing_bins
+    if {!($top > $bottom) || !($high > $low) || $low < $bottom || $high > $top || !($ramp > 0)} {
+        fail "the swing from $low V to $high V is not within the ramps from $top V to $bottom V"
+    }
+    if {[lindex $times 0] > $fall || [lindex $times end] < $rise + $ramp} {
+        fail "the trace does not hold both ramps"
+    }
+    set sum 0.0
+    for {set index 0} {$index < $swing_bins} {incr index} {
+        set lower [expr {$low + $index * ($high - $low) / $swing_bins}]
+        set upper [expr {$low + ($index + 1) * ($high - $low) / $swing_bins}]
+        set middle [expr {0.5 * ($lower + $upper)}]
+        set windows [list \
+            [expr {$fall + ($top - $upper) / ($top - $bottom) * $ramp}] [expr {$fall + ($top - $lower) / ($top - $bottom) * $ramp}] \
+            [expr {$rise + ($lower - $bottom) / ($top - $bottom) * $ramp}] [expr {$rise + ($upper - $bottom) / ($top - $bottom) * $ramp}]]
+        set currents {}
+        foreach {start stop} $windows {
+            set level [mean $times $node $start $stop]
+            if {abs($level - $middle) > 5e-3} {
+                fail [format "the node sits at %.4g V where the ramp is at %.4g V" $level $middle]
+            }
+            lappend currents [mean $times $force $start $stop]
+        }
+        set current [expr {-0.5 * ([lindex $currents 0] + [lindex $currents 1])}]
+        if {!($current > 0) || ![finite $current]} {
+            fail [format "the discharge current from %.4g V to %.4g V is not positive: %.4g A" $lower $upper $current]
+        }
+        set sum [expr {$sum + 1.0 / $current}]
+    }
+    return [expr {$swing_bins / $sum}]
 }
 
 # oscillation figures

@@ -75,7 +75,7 @@ foreach point $points {
         set figures [measure::oscillation $trace $supply v(out) i(vdd_macro) v(enable)]
         set frequency($range,$supply) [dict get $figures freq_hz]
         puts [measure::line full_cycles [dict get $figures full_cycles]]
-        puts "$range range at $supply V: [format %.4g $frequency($range,$supply)] Hz"
+        puts [format "%s range at %s V: %.4g Hz, %.4g pA" $range $supply $frequency($range,$supply) [dict get $figures idd_pa]]
     } trap {MEASURE CYCLES} {message details} {
         puts [measure::line full_cycles [lindex [dict get $details -errorcode] 2]]
         lappend failures "$range range at $supply V: $message"
