@@ -17,6 +17,12 @@ foreach range {low high} {
         set trace [measure::read_raw $path {v(enable) v(out) i(vdd_macro)}]
         set figures($range) [measure::oscillation $trace $vdd v(out) i(vdd_macro) v(enable)]
         set cycles($range) [dict get $figures($range) full_cycles]
+
+        # supply current with ENABLE low, over the last fifth of the settled preset
+        set times [dict get $trace time]
+        set enabled [lindex [measure::crossings $times [dict get $trace v(enable)] [expr {0.5 * $vdd}] rise 0] 0]
+        set disabled($range) [expr {-1e12 * [measure::mean $times [dict get $trace i(vdd_macro)] \
+            [expr {0.8 * $enabled}] [expr {0.99 * $enabled}]]}]
     } trap {MEASURE CYCLES} {message details} {
         set cycles($range) [lindex [dict get $details -errorcode] 2]
         lappend failures "$path, $range range: $message"
@@ -55,3 +61,5 @@ foreach name {duty_pct first_edge_periods second_edge_periods} {
 puts [measure::line idd_low_pa $current_low]
 puts [measure::line idd_high_pa $current_high]
 puts [measure::line idd_worst_pa [expr {max($current_low, $current_high)}]]
+puts [measure::line idd_disabled_pa $disabled(low)]
+puts [measure::line idd_disabled_pa $disabled(high)]

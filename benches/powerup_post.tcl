@@ -15,6 +15,7 @@ if {[catch {measure::read_raw $path {v(vdd_macro) v(out) i(vdd_macro)}} trace]} 
 try {
     set figures [measure::oscillation $trace $vdd v(out) i(vdd_macro) v(vdd_macro)]
     puts [measure::line powerup_cycles [dict get $figures full_cycles]]
+    puts [measure::line powerup_first_edge_periods [dict get $figures first_edge_periods]]
 } trap {MEASURE CYCLES} {message details} {
     puts [measure::line powerup_cycles [lindex [dict get $details -errorcode] 2]]
 } on error {message} {

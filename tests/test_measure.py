@@ -286,7 +286,8 @@ def test_post_both_ranges(tmp_path, low_base, high_base):
         ("first_edge_periods", 0.6), ("first_edge_periods", 0.8),
         ("second_edge_periods", 1.05), ("second_edge_periods", 1.1),
         ("idd_low_pa", low_current), ("idd_high_pa", high_current),
-        ("idd_worst_pa", max(low_current, high_current))])
+        ("idd_worst_pa", max(low_current, high_current)),
+        ("idd_disabled_pa", 1e12 * low_base), ("idd_disabled_pa", 1e12 * high_base)])
 
 
 def test_post_fails_when_one_range_fails(tmp_path):
