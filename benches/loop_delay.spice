@@ -19,12 +19,13 @@ xbufrange range_in 0 0 vdd_drive vdd_drive range sky130_fd_sc_hd__buf_1
 xmacro enable range out vdd 0 rastik
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
-* spare sensor for the static trip, loaded by an output latch as g1a is
+* spare macro for the static trip of its own sensors, loaded by its own output latch, with
+* both timing nodes forced
 vspare vdd_spare 0 {vdd}
-vtrip trip 0 0
-xsense trip sensed vdd_spare 0 dls_hyst
-xsense_load sensed 0 spare_ra spare_rb vdd_spare vdd_spare 0 out_latch
-cwsensed sensed 0 0.5f
+xspare vdd_spare 0 spare_out vdd_spare 0 rastik
+xspare_load spare_out 0 0 vdd_spare vdd_spare spare_load sky130_fd_sc_hd__inv_1
+vtrip xspare.a 0 0
+etrip xspare.b 0 xspare.a 0 1
 
 .control
 set num_threads=1
@@ -47,9 +48,9 @@ set spacing = 0.02
 foreach sweep coarse fine
   dc vtrip $top $bottom -$spacing
   let index = 0
-  while v(sensed)[index] < 0.2
+  while v(xspare.sa)[index] < 0.2
     let index = index + 1
-    if index > length(v(sensed)) - 1
+    if index > length(v(xspare.sa)) - 1
       echo "Error: the spare sensor never tripped in the $sweep sweep"
       quit 1
     end
@@ -58,11 +59,11 @@ foreach sweep coarse fine
     echo "Error: the spare sensor output is above 0.2 V at the top of the $sweep sweep"
     quit 1
   end
-  let above = v(sensed)[index]
-  let below = v(sensed)[index - 1]
-  let vdlsl = v(trip)[index - 1] + (0.2 - below) * (v(trip)[index] - v(trip)[index - 1]) / (above - below)
-  let upper = v(trip)[index - 1]
-  let lower = v(trip)[index]
+  let above = v(xspare.sa)[index]
+  let below = v(xspare.sa)[index - 1]
+  let vdlsl = v(xspare.a)[index - 1] + (0.2 - below) * (v(xspare.a)[index] - v(xspare.a)[index - 1]) / (above - below)
+  let upper = v(xspare.a)[index - 1]
+  let lower = v(xspare.a)[index]
   set top = "$&upper"
   set bottom = "$&lower"
   set spacing = 0.0005
@@ -70,6 +71,9 @@ end
 set vdlsl = "$&vdlsl"
 echo "vdlsl_v = $vdlsl"
 destroy all
+
+* the spare macro is unpowered for the transient, and the macro powered again
+alter vspare dc = 0
 alter vsupply dc = $supply
 alter vdrive dc = $supply
 

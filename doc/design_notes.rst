@@ -371,6 +371,43 @@ Supply at slow_cold
   most 0.12 V with the input 0.1 V under the trip, at every supply), so the series pull-up needs more units there.
   The blocks and layouts were left as they are.
 
+Behavioural model
+-----------------
+
+model/rastik.sv times each half-period from the period equation. The model bench (tools/model.tcl) takes its
+parameters at the corner from its own runs, all on the extracted macro: V_AB,H and the discharge current of each side
+from a level deck in which kit buffers override the output latch (benches/model_levels.spice), C and C_p of each
+range from the node_capacitance deck, and V_DLS,L and the loop delay of each edge and range from the loop_delay deck.
+It then runs the model in Icarus and the macro in ngspice, one range at a time. The failures below were met while it
+was built, in runs of the bench by `signoff sim` at the named corner.
+
+* The first parameters came from the mismatch bench's level deck without mismatch, which reads I_DLS with the node
+  at 0.2 V. The model's low-range period then came out 11 % long at typical. The footer's current rises with its
+  drain voltage, from 1.27 pA at 0.2 V to 1.49 pA at 0.35 V and 1.67 pA at 0.45 V, and the node swings from the trip
+  at 0.25 V to about 0.43 V. The bench now reads the current across the swing from a falling and a rising ramp of the
+  forced node, whose capacitive currents cancel in their mean, and takes the harmonic mean from the trip to the
+  kicked level (measure::swing_current). DR-7 of the design review asks for this.
+* At slow_cold that level deck stopped on a discharge current that still moved (13.9 fA, then 14.6 fA). Its node is
+  forced through 1 ohm by a behavioural source, so a current of femtoamperes is left to the solver's tolerance, and a
+  run of the same deck with abstol at 1e-17 stalled at 6 ms. With its timeline stretched 79 times it took 6.8 minutes
+  for the first 90 s. The model's level deck forces the node with a plain source, whose current is a branch of the
+  solution, and takes 85 s at slow_cold.
+* The node_capacitance deck found no flat decade at typical and 70 C (a run of the drift record). The low range's
+  switches roll off above 1 kHz there, while C_p of the low range only settles above 1 kHz. The model bench reads C
+  and C_p of each range at the decade nearest its own oscillation frequency in the loop-delay run, which is the time
+  scale on which the node's charge follows its voltage. The deck's own choice of decade for its row is unchanged.
+* The first bench read the levels from the blocks' schematics, and the loop_delay deck read V_DLS,L from a spare
+  sensor's schematic, so the sign-off table marked the model row as on the schematic, although the levels are DC
+  values of the same devices. The level deck now runs on the extracted macro, and the loop_delay deck's spare is a
+  second extracted macro whose timing nodes are forced, read at its own sensor's output. The trip moved by 8 uV at
+  typical, and the loop_delay deck takes about three times as long, because the spare macro's nodes stay in the
+  matrix for the transient.
+* ngspice substitutes the stop time into the run control with six digits, so a stretched timeline of 19.5837309 s
+  stopped short of its end and the bench refused the run. The stretch is rounded to two digits.
+* The planted fault of the G4 load (tests/faults/dls_latch_load_width.patch) pulls V_AB,H of side a 0.21 V down, and
+  dV to -0.14 V. The dls_latch bench then read a dV spread of -10 %, which met its row. The bench now leaves the
+  spread out when a dV is not positive, and prints the smallest dV, which the row latch_dv_min holds above 5 mV.
+
 Rows still open
 ---------------
 

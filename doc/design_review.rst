@@ -56,8 +56,11 @@ a second review of the plan, each checked here with the shortest simulation that
      - The three-parameter period equation misses terms over 10 %.
      - risks model_agreement
      - The mismatch bench uses the two-sided equation with V_AB,H taken while the node sources the other side's
-       I_DLS and the loop delay of each side.
-     - mismatch bench; model row pending
+       I_DLS and the loop delay of each side. The model bench also takes the discharge current as the harmonic mean
+       over the node's swing, C_p of each node and range, and the loop delay of each edge and range on the
+       extracted macro; its I_DLS read at 0.2 V alone had left the model 11 % long (design notes, behavioural
+       model).
+     - mismatch bench; model bench, row model_agreement at the three corners
    * - DR-8
      - A sweep point with too few edges passes.
      - risks false passes

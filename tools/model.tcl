@@ -135,8 +135,8 @@ foreach range {low high} {
     puts [measure::line read_${range}_hz [dict get $figures read_freq_hz]]
 }
 
-# levels and discharge current of each side, on the blocks' schematics
-# Each run forces one node and lets the other hold. The timeline is stretched by the macro's
+# levels and discharge current of each side, on the macro
+# Each run forces one node and lets the other hold, with the output latch overridden. The timeline is stretched by the macro's
 # high-range half-period over its 0.05 s at typical, so the ramps keep the same share of the
 # node's own slope at every corner. The stretch is rounded to two digits, because ngspice
 # substitutes the stop time into its run control with six.
@@ -173,7 +173,7 @@ proc level_run {forced held ra rb} {
     puts $deck ".end"
     close $deck
     run_ngspice $place
-    if {[catch {measure::read_raw [file join $place levels.raw] [list v($forced) v($held) i(vforce)]} trace]} {
+    if {[catch {measure::read_raw [file join $place levels.raw] [list v(xmacro.$forced) v(xmacro.$held) i(vforce)]} trace]} {
         stop $trace
     }
     if {[lindex [dict get $trace time] end] < $finish * (1 - 1e-9)} {
@@ -187,7 +187,7 @@ proc held_level {trace held} {
     global timeline
     dict with timeline {}
     set times [dict get $trace time]
-    set values [dict get $trace v($held)]
+    set values [dict get $trace v(xmacro.$held)]
     set level [measure::mean $times $values [expr {$settle - $average}] $settle]
     set earlier [measure::mean $times $values [expr {$settle - 3 * $average}] [expr {$settle - 2 * $average}]]
     if {abs($level - $earlier) > 0.5e-3} {
@@ -208,7 +208,7 @@ foreach side {a b} {
         stop [format "held level of %s, %.4g V, is not above the trip, %.4g V" $side $vabh($side) $trip]
     }
     dict with timeline {
-        set code [catch {measure::swing_current [dict get $traces($side) time] [dict get $traces($side) v($side)] \
+        set code [catch {measure::swing_current [dict get $traces($side) time] [dict get $traces($side) v(xmacro.$side)] \
             [dict get $traces($side) i(vforce)] $fall $rise $ramp $top $bottom $trip $start} current($side)]
     }
     if {$code} {
