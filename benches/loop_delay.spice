@@ -19,51 +19,46 @@ xbufrange range_in 0 0 vdd_drive vdd_drive range sky130_fd_sc_hd__buf_1
 xmacro enable range out vdd 0 rastik
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
-* spare macro for the static trip of its own sensors, loaded by its own output latch, with
-* both timing nodes forced
-vspare vdd_spare 0 {vdd}
-xspare vdd_spare 0 spare_out vdd_spare 0 rastik
-xspare_load spare_out 0 0 vdd_spare vdd_spare spare_load sky130_fd_sc_hd__inv_1
-vtrip xspare.a 0 0
-etrip xspare.b 0 xspare.a 0 1
+* forcing of a and b for the static trip, through 1 ohm while connect is 1 and released at 0
+vtrip trip 0 0
+vconnect connect 0 1
+bforce_a xmacro.a trip i = v(connect) * v(xmacro.a, trip)
+bforce_b xmacro.b trip i = v(connect) * v(xmacro.b, trip)
 
 .control
 set num_threads=1
 echo "gmin = 1e-15"
 echo "abstol = 1e-15"
-let supply = @vspare[dc]
+let supply = @vsupply[dc]
 let half = supply / 2
 set supply = "$&supply"
 set half = "$&half"
 
-* static trip, where the spare sensor output passes 0.2 V
-* The macro is unpowered during the sweeps, because its leakage-held nodes
-* need gmin stepping at every point. Even unpowered it costs about 0.15 s a
-* point, so a 20 mV sweep brackets the trip and a 0.5 mV sweep reads it.
-alter vsupply dc = 0
-alter vdrive dc = 0
+* static trip of the macro's own sensor on a, where its output passes 0.2 V
+* Both nodes are forced in the preset, so the sensor is loaded by the output
+* latch as in the loop. A 20 mV sweep brackets the trip and a 0.5 mV sweep reads it.
 set top = 0.8
 set bottom = 0
 set spacing = 0.02
 foreach sweep coarse fine
   dc vtrip $top $bottom -$spacing
   let index = 0
-  while v(xspare.sa)[index] < 0.2
+  while v(xmacro.sa)[index] < 0.2
     let index = index + 1
-    if index > length(v(xspare.sa)) - 1
-      echo "Error: the spare sensor never tripped in the $sweep sweep"
+    if index > length(v(xmacro.sa)) - 1
+      echo "Error: the sensor never tripped in the $sweep sweep"
       quit 1
     end
   end
   if index = 0
-    echo "Error: the spare sensor output is above 0.2 V at the top of the $sweep sweep"
+    echo "Error: the sensor output is above 0.2 V at the top of the $sweep sweep"
     quit 1
   end
-  let above = v(xspare.sa)[index]
-  let below = v(xspare.sa)[index - 1]
-  let vdlsl = v(xspare.a)[index - 1] + (0.2 - below) * (v(xspare.a)[index] - v(xspare.a)[index - 1]) / (above - below)
-  let upper = v(xspare.a)[index - 1]
-  let lower = v(xspare.a)[index]
+  let above = v(xmacro.sa)[index]
+  let below = v(xmacro.sa)[index - 1]
+  let vdlsl = v(xmacro.a)[index - 1] + (0.2 - below) * (v(xmacro.a)[index] - v(xmacro.a)[index - 1]) / (above - below)
+  let upper = v(xmacro.a)[index - 1]
+  let lower = v(xmacro.a)[index]
   set top = "$&upper"
   set bottom = "$&lower"
   set spacing = 0.0005
@@ -72,10 +67,8 @@ set vdlsl = "$&vdlsl"
 echo "vdlsl_v = $vdlsl"
 destroy all
 
-* the spare macro is unpowered for the transient, and the macro powered again
-alter vspare dc = 0
-alter vsupply dc = $supply
-alter vdrive dc = $supply
+* a and b released for the transient
+alter vconnect dc = 0
 
 * run state, kept in the constant plot between runs
 * The maximum step sets the accuracy, because the truncation error test lets

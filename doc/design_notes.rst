@@ -398,10 +398,12 @@ was built, in runs of the bench by `signoff sim` at the named corner.
   scale on which the node's charge follows its voltage. The deck's own choice of decade for its row is unchanged.
 * The first bench read the levels from the blocks' schematics, and the loop_delay deck read V_DLS,L from a spare
   sensor's schematic, so the sign-off table marked the model row as on the schematic, although the levels are DC
-  values of the same devices. The level deck now runs on the extracted macro, and the loop_delay deck's spare is a
-  second extracted macro whose timing nodes are forced, read at its own sensor's output. The trip moved by 8 uV at
-  typical, and the loop_delay deck takes about three times as long, because the spare macro's nodes stay in the
-  matrix for the transient.
+  values of the same devices. The level deck now runs on the extracted macro. A second extracted macro as the
+  loop_delay deck's spare, with its timing nodes forced, read the same trip within 8 uV, but its nodes stayed in the
+  matrix for the transient, so the deck took three to six times as long in CI and a run at typical and 0 C had not
+  finished after 24 minutes. The deck now forces a and b of the macro itself through 1 ohm for the sweeps of the
+  static trip, read at the macro's own sensor, and releases them for the transient. It gives the same trip and takes
+  31 s at typical, as before.
 * ngspice substitutes the stop time into the run control with six digits, so a stretched timeline of 19.5837309 s
   stopped short of its end and the bench refused the run. The stretch is rounded to two digits.
 * The planted fault of the G4 load (tests/faults/dls_latch_load_width.patch) pulls V_AB,H of side a 0.21 V down, and

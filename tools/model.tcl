@@ -57,13 +57,18 @@ proc require {values names source} {
 }
 
 # one ngspice run of a written deck, with the tolerances every deck must print
-proc run_ngspice {place} {
+# A measure named in may_fail is one that the deck itself checks, as the bench's may_fail in the
+# configuration lists it.
+proc run_ngspice {place {may_fail {}}} {
     set log [file join $place run.log]
     set failed [catch {exec {*}[macro_point::command $place]} message]
     if {[catch {measure::read_text $log} text]} {
         stop "ngspice left no log in $place"
     }
     foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error: measure\s+(\w+)\s} $line -> name] && [string tolower $name] in $may_fail} {
+            continue
+        }
         if {[regexp -nocase {^\s*error\M} $line] || [string match -nocase "*timestep too small*" $line]} {
             stop "ngspice reported '[string trim $line]', see $log"
         }
@@ -83,7 +88,7 @@ proc run_ngspice {place} {
 # a plain deck of benches/, assembled on the bench's own header and netlist
 # Its title line and its include of the standard cells are replaced, as the sign-off tool does
 # for a deck, and so are the parameter lines named in replace.
-proc run_plain_deck {name {tag {}} {replace {}}} {
+proc run_plain_deck {name {tag {}} {replace {}} {may_fail {}}} {
     global env root folder supply
     set place [file join $folder $name$tag]
     file mkdir $place
@@ -110,11 +115,11 @@ proc run_plain_deck {name {tag {}} {replace {}}} {
     if {[llength $missing]} {
         stop "benches/$name.spice has no .param line for [join $missing {, }]"
     }
-    return [run_ngspice $place]
+    return [run_ngspice $place $may_fail]
 }
 
 # loop delay of each edge, on the macro
-set delay [run_plain_deck loop_delay]
+set delay [run_plain_deck loop_delay {} {} {own_a cross_a sense_a other_a out_a own_b cross_b sense_b other_b out_b}]
 foreach name {gmin abstol} {
     puts [measure::line $name [dict get $delay $name]]
 }
