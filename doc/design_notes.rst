@@ -391,7 +391,7 @@ was built, in runs of the bench by `signoff sim` at the named corner.
   forced through 1 ohm by a behavioural source, so a current of femtoamperes is left to the solver's tolerance, and a
   run of the same deck with abstol at 1e-17 stalled at 6 ms. With its timeline stretched 79 times it took 6.8 minutes
   for the first 90 s. The model's level deck forces the node with a plain source, whose current is a branch of the
-  solution, and takes 85 s at slow_cold.
+  solution, and its two runs take 33 s and 48 s at slow_cold on the extracted macro (CI run of 6911cc9).
 * The node_capacitance deck found no flat decade at typical and 70 C (a run of the drift record). The low range's
   switches roll off above 1 kHz there, while C_p of the low range only settles above 1 kHz. The model bench reads C
   and C_p of each range at the decade nearest its own oscillation frequency in the loop-delay run, which is the time
@@ -404,6 +404,9 @@ was built, in runs of the bench by `signoff sim` at the named corner.
   finished after 24 minutes. The deck now forces a and b of the macro itself through 1 ohm for the sweeps of the
   static trip, read at the macro's own sensor, and releases them for the transient. It gives the same trip and takes
   31 s at typical, as before.
+* At fast_hot the loop_delay deck's measure of sb passing 0.2 V found no crossing in its window, which the deck
+  itself allows for (its figure is then left out), but the model bench stopped on ngspice's error line. The bench now
+  passes the error lines of the measures that the deck's may_fail lists in the configuration.
 * ngspice substitutes the stop time into the run control with six digits, so a stretched timeline of 19.5837309 s
   stopped short of its end and the bench refused the run. The stretch is rounded to two digits.
 * The planted fault of the G4 load (tests/faults/dls_latch_load_width.patch) pulls V_AB,H of side a 0.21 V down, and

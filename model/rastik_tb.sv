@@ -204,6 +204,19 @@ module rastik_tb;
     $display("periods_%s = %0d", group, periods);
   endtask
 
+  // ENABLE rising from the preset, and the first edge
+  task start_from_preset(input string name, input bit high);
+    real start;
+
+    taken  = edge_count;
+    start  = $realtime;
+    enable = 1'b1;
+    next_edge();
+    if (!edge_rose)
+      $fatal(1, "first OUT edge after ENABLE must rise");
+    check_edge(name, edge_time - start, first_edge(high));
+  endtask
+
   // sequence
   initial begin
     real start;
@@ -221,13 +234,7 @@ module rastik_tb;
     expect_preset("preset");
 
     // run from ENABLE
-    taken  = edge_count;
-    start  = $realtime;
-    enable = 1'b1;
-    next_edge();
-    if (!edge_rose)
-      $fatal(1, "first OUT edge after ENABLE must rise");
-    check_edge("first_edge_low", edge_time - start, first_edge(1'b0));
+    start_from_preset("first_edge_low", 1'b0);
     follow("low", 1'b0, 8);
 
     // RANGE high during a fall
@@ -278,13 +285,7 @@ module rastik_tb;
     expect_preset("second preset");
 
     // run again, high range
-    taken  = edge_count;
-    start  = $realtime;
-    enable = 1'b1;
-    next_edge();
-    if (!edge_rose)
-      $fatal(1, "first OUT edge after ENABLE must rise");
-    check_edge("first_edge_high", edge_time - start, first_edge(1'b1));
+    start_from_preset("first_edge_high", 1'b1);
     follow("high_after_enable", 1'b1, 8);
 
     $display("checks = %0d", checks);

@@ -12,8 +12,10 @@ and supply move both alike. Each of the five blocks is drawn by a Magic script a
 and layout/rastik.tcl assembles them into the macro, whose extracted netlist carries every row of the macro in
 signoff/rastik.toml. The block benches and the mismatch run use the blocks' schematics. The mismatch bench runs two
 decks a sample: one measures I_DLS, V_AB,H and V_DLS,L of each side and C, and one closes the same sample's blocks into
-the loop and measures each side's loop delay. The behavioural model and the
-datasheet are not built. Rows still missed are in Results and in signoff/pending.
+the loop and measures each side's loop delay. model/rastik.sv is a timed real-number SystemVerilog model of the macro,
+whose parameters the model bench measures at each corner and whose period it compares with the extracted macro's.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the macro's figures at the three corners, its supply
+and temperature curves, and noise and jitter estimates. Rows still missed are in Results and in signoff/pending.
 
 ## Block diagram
 
@@ -54,8 +56,8 @@ datasheet are not built. Rows still missed are in Results and in signoff/pending
 
 ## Results
 
-Figures are from the clean-clone run of .ci/run on commit 52cb0c4 on 2026-12-24 (`make` and `make test`, 892 s, SIGNOFF PASS for each drawn
-block and for the drawn macro in signoff/macro.toml, SIGNOFF OPEN for signoff/rastik.toml). The rows of the
+Figures are from the clean-clone run of .ci/run on commit 6911cc9 on 2026-12-24 (`make` and `make test`, 1,327 s, SIGNOFF PASS for each drawn
+block and for the drawn macro in signoff/macro.toml, SIGNOFF OPEN for signoff/rastik.toml, with its two planted faults caught). The rows of the
 specification and powerup, loop_rise_share, loop_fall_share and node_capacitance run on the drawn macro's extracted
 netlist. The other block rows and the mismatch run use the blocks' schematics. The supply current includes the
 leakage of the inverter load. Rows marked open stand in signoff/pending with their reasons.
@@ -72,9 +74,9 @@ leakage of the inverter load. Rows marked open stand in signoff/pending with the
 | duty_cycle | 40 % to 60 % | 50.0 %, 50.4 % | 49.9 %, 50.6 % | 50.1 %, 50.2 % | extracted | met |
 | startup | at most 2 periods | 0.27, 0.28 | 0.27, 0.29 | 0.27, 0.28 | extracted | met |
 | period_mismatch | sigma/mean at most 0.15 | 11 of 30 samples give no period (4 have a held level under their trip, 7 stall in the chain deck); 0.38 over the other 19 | | | schematic | open |
-| model_agreement | at most 10 % | model not built | | | | open |
+| model_agreement (low, high range) | at most 10 % | 0.8 %, 3.1 % | 1.2 %, 4.3 % | 2.0 %, 3.3 % | model against extracted | met |
 | powerup (own row) | at least 4 cycles | 6 | 6 | 27 | extracted | met |
-| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 13.7 % to 16.9 % | 16.4 % to 47.4 % | 12.9 % to 16.6 % | extracted | open |
+| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 13.7 % to 17.1 % | 16.3 % to 47.4 % | 12.9 % to 16.6 % | extracted | open |
 | node_capacitance (own row) | at most 30 fF | 84.6 fF | 83.7 fF | 88.0 fF | extracted | open |
 | idd_typical_stretch | at most 100 pA | 27.2 pA | | | extracted | stretch, met |
 | supply_sensitivity_stretch | at most 10 %/V | 14.9 %/V | 85.3 %/V | 4.2 %/V | extracted | stretch |
@@ -89,6 +91,7 @@ Block rows of the project's own, on the blocks' schematics:
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | latch_dv_spread | dV spread 0.5 V to 1.8 V at most 30 % | 21.3 % | 84.1 % | 5.6 % | open |
+| latch_dv_min | smallest dV, 0.5 V to 1.8 V, at least 5 mV | 73.6 mV | 11.7 mV | 105.0 mV | met |
 | sensor_rails | output within 10 % of the rails | 1.5 % | 69.5 % | 1.2 % | open |
 | output_latch_bistable | at most 10 % from the rails | 0.015 % | 0.069 % | 0.018 % | met |
 | drive_rise_fast_hot, drive_fall_fast_hot | at most 10 ns | | | 3.1 ns, 1.9 ns | met |
@@ -107,8 +110,10 @@ The drawn blocks and the macro, each signed off on its extracted layout with zer
 | range_bank | 8,363 um2 | C_H of 308 fF (typical), 350 fF (slow_cold), 270 fF (fast_hot) |
 | rastik (signoff/macro.toml) | 11,526 um2 | duty cycle of the first high-range cycle 50.4 %, 50.5 %, 50.3 % |
 
-Two planted faults are [[fault]] entries: a G2 limiter put on the pull-down network too (tests/faults), caught by
-output_latch_bistable, and a range-bank switch well strapped to vdd in the layout script, caught by the bank's LVS.
+Three planted faults are [[fault]] entries, each a patch in tests/faults that the faults check applies to a copy: a
+G2 limiter put on the pull-down network too, caught by output_latch_bistable; the G4 load of side a drawn with 4 um
+nfets instead of 0.42 um, which pulls V_AB,H, a parameter of the model, down by 0.21 V and is caught by latch_dv_min;
+and a range-bank switch well strapped to vdd in the layout script, caught by the bank's LVS.
 
 The osc bench at typical (`make`) gives the waveforms below on the extracted macro: OUT of each range's run after
 ENABLE, and the supply current as 50 ms means.
@@ -120,11 +125,13 @@ ENABLE, and the supply current as 50 ms means.
     make          # osc bench at typical: its figures, and build/osc_typical.png of OUT and the supply current
     make layout   # build/gds/*.gds of the drawn blocks and the macro from layout/*.tcl (never committed)
     make crossings  # the block benches at the crossings of the corners, outside CI (doc/corner_crossings.rst)
-    make test     # pytest tests of the measurement, the layout, then signoff run on every configuration in signoff/, the spread of each term of the period equation over the mismatch samples (tools/mismatch_terms.tcl), then signoff/pending
+    make test     # pytest tests of the measurement, the model's testbench in Icarus, the layout, then signoff run on every configuration in signoff/, the spread of each term of the period equation over the mismatch samples (tools/mismatch_terms.tcl), then signoff/pending
+    make model-test  # the behavioural model's self-checking testbench alone
+    make records  # the records too long for CI into doc/records: drift (make drift), supply (make supply-record), noise (make noise-record)
 
-`make plots` copies the osc plot and the macro's layout picture into doc/ after `make`; the committed
-doc/osc_typical.png (osc bench at typical on the extracted macro) and doc/rastik_layout.png were made that way on
-commit a9c2b22.
+`make plots` copies the osc plot and the macro's layout picture into doc/ after `make`, and draws the datasheet's
+curves (doc/freq_vdd.png, doc/idd_vdd.png, doc/drift.png) from doc/records. The committed pictures were made that way
+on commit 6911cc9, from the records of the same commit.
 
 ![macro layout](doc/rastik_layout.png)
 
@@ -136,21 +143,25 @@ commit a9c2b22.
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 kit (sky130A) under $PDK_ROOT | device models, Magic's device generators and the sky130_fd_sc_hd cells used as drivers and load |
 | Magic | the layout scripts in layout/, in batch |
+| Icarus Verilog 13 (iverilog, vvp) | the behavioural model, its testbench (`make model-test`) and the model bench |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (tools/layout_png.py) |
 | tclsh 8.6 | measurement (tools/measure.tcl) and the command benches |
 | python3 with pytest and matplotlib | tests of the measurement, and the plot of `make`; both pinned in requirements.txt, which make installs |
 | make | the commands above |
 
-.ci/run installs make and Tcl, checks that ngspice, Magic and signoff are present, and runs the main job `make`
+.ci/run installs make and Tcl, checks that ngspice, Magic, Icarus Verilog and signoff are present, and runs the main job `make`
 and then `make test`. Both make targets install the pinned Python packages first. Magic's output from the layout
 scripts goes to build/logs/, and is printed only when a script fails.
 
-A clean clone's .ci/run of commit 52cb0c4 took 892 s on this 8-core machine. The osc bench runs each range as a
+A clean clone's .ci/run of commit 6911cc9 took 1,327 s on this 8-core machine. The osc bench runs each range as a
 deck of its own, and the longest benches are the supply sweep at slow_cold and the mismatch bench's 30 samples of two
 decks each. The supply sweep runs four of its points at once (tools/supply_sweep.tcl), since one at a time its
-slow_cold points, of 200 s to 460 s each, would take about 85 minutes.
+slow_cold points, of 200 s to 460 s each, would take about 85 minutes. The model bench takes about 7 minutes at
+slow_cold, most of it in the macro's own runs, and the faults check reruns the rows latch_dv_min and
+output_latch_bistable at every corner.
 
 ## Documents
 
-doc/design_review.rst holds the review tables of the plan, of the first cut, of the rework and of the drawn macro, with the test or run that covers each
+doc/datasheet.rst is the macro's datasheet. doc/records holds the records too long for CI, each with the commit that
+made it. doc/design_review.rst holds the review tables of the plan, of the first cut, of the rework and of the drawn macro, with the test or run that covers each
 finding. doc/design_notes.rst holds each design failure met, with its cause and fix.
