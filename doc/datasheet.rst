@@ -125,7 +125,7 @@ Electrical characteristics
 
 The supply current includes the leakage of the inv_1 load. Figures marked extracted are from the macro's extracted
 layout, schematic from the blocks' schematics, and model from model/rastik.sv. Unless a row says otherwise, they are
-from the clean-clone CI run of commit cef0d2a on 2026-12-24 (`make test`, `signoff run signoff/rastik.toml`). The
+from the clean-clone CI run of commit 6911cc9 on 2026-12-24 (`make test`, `signoff run signoff/rastik.toml`). The
 supply current with ENABLE low is from `signoff sim signoff/rastik.toml osc powerup` on commit a216769, whose osc
 figures equal those of that CI run.
 
@@ -318,7 +318,7 @@ delay of that edge, toggles OUT and kicks the released node by C/(C + C_p) of th
 Icarus Verilog (`iverilog -g2012`) and keeps unequal sides. model/rastik_tb.sv is its self-checking testbench (`make
 model-test`).
 
-The typical values below are from the model bench at typical in the CI run of commit cef0d2a.
+The typical values below are from the model bench at typical in the CI run of commit 6911cc9.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,7 @@ The typical values below are from the model bench at typical in the CI run of co
    * - delay_a_low, delay_b_low, delay_a_high, delay_b_high
      - loop delay from the trip to the other footer's gate, of the toggle started by a (OUT falling) and by b
        (OUT rising)
-     - 18.0 ms, 18.3 ms, 7.04 ms, 7.20 ms
+     - 18.0 ms, 18.3 ms, 7.06 ms, 7.21 ms
 
 The model bench (tools/model.tcl) measures every parameter at the corner on the extracted macro, then runs the model
 and the macro itself, and prints the model's period error for each range (row model_agreement, at most 10 %). The
