@@ -41,3 +41,51 @@ proc macro_point::tolerances {folder} {
     }
     return $lines
 }
+
+# one ngspice run of a written deck and the figures of its log, each number checked
+# It fails on an error line (but for the measures in may_fail, which the deck checks itself),
+# on a time step too small, on a transient operating point in place of a failed one, on a run
+# at another temperature than SIGNOFF_TEMP, and on gmin or abstol above 1e-15.
+proc macro_point::run_deck {folder {may_fail {}}} {
+    global env
+    set log [file join $folder run.log]
+    set failed [catch {exec {*}[command $folder]} message]
+    if {[catch {measure::read_text $log} text]} {
+        error "ngspice left no log in $folder"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error: measure\s+(\w+)\s} $line -> name] && [string tolower $name] in $may_fail} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\M} $line] || [string match -nocase "*timestep too small*" $line]
+                || [string match -nocase "*warning from checkvalid*" $line]} {
+            error "ngspice reported '[string trim $line]', see $log"
+        }
+        if {[string match "*Transient op started*" $line]} {
+            error "an operating point did not converge and ngspice took a transient one, see $log"
+        }
+        if {[info exists env(SIGNOFF_TEMP)] && [regexp {^Doing analysis at TEMP = (\S+)} $line -> simulated]
+                && abs($simulated - $env(SIGNOFF_TEMP)) > 1e-6} {
+            error "$log simulated at $simulated C, not at $env(SIGNOFF_TEMP) C"
+        }
+    }
+    if {$failed} {
+        error "ngspice failed in $folder: [string range $message 0 200], see $log"
+    }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z_0-9]*) = (.*)$} $line -> name value]} {
+            if {![string is double -strict $value] || ![measure::finite $value]} {
+                error "unparsed line in $log: $line"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name {gmin abstol} {
+        if {![dict exists $values $name] || [dict get $values $name] > 1e-15} {
+            error "$log does not give $name at 1e-15 or less"
+        }
+    }
+    return $values
+}
+

@@ -56,31 +56,10 @@ proc require {values names source} {
     }
 }
 
-# one ngspice run of a written deck, with the tolerances every deck must print
-# A measure named in may_fail is one that the deck itself checks, as the bench's may_fail in the
-# configuration lists it.
+# one ngspice run, stopped on any failure
 proc run_ngspice {place {may_fail {}}} {
-    set log [file join $place run.log]
-    set failed [catch {exec {*}[macro_point::command $place]} message]
-    if {[catch {measure::read_text $log} text]} {
-        stop "ngspice left no log in $place"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error: measure\s+(\w+)\s} $line -> name] && [string tolower $name] in $may_fail} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error\M} $line] || [string match -nocase "*timestep too small*" $line]} {
-            stop "ngspice reported '[string trim $line]', see $log"
-        }
-    }
-    if {$failed} {
-        stop "ngspice failed in $place: [string range $message 0 200], see $log"
-    }
-    set values [figures $text $log]
-    foreach name {gmin abstol} {
-        if {![dict exists $values $name] || [dict get $values $name] > 1e-15} {
-            stop "$log does not give $name at 1e-15 or less"
-        }
+    if {[catch {macro_point::run_deck $place $may_fail} values]} {
+        stop $values
     }
     return $values
 }

@@ -50,43 +50,13 @@ proc write_deck {folder title parameters body} {
     close $deck
 }
 
-# one ngspice run and the name = value lines of its log
+# one ngspice run, its gmin and abstol lines and its figures
 proc run_deck {folder} {
-    global temperature
-    set log [file join $folder run.log]
-    set failed [catch {exec {*}[macro_point::command $folder]} message]
-    if {[catch {measure::read_text $log} text]} {
-        stop "ngspice left no log in $folder: $text"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [string match -nocase "*warning from checkvalid*" $line]} {
-            stop "ngspice reported '[string trim $line]', see $log"
-        }
-        # a transient operating point leaves the leakage-held nodes off their levels
-        if {[string match "*Transient op started*" $line]} {
-            stop "an operating point did not converge and ngspice took a transient one, see $log"
-        }
-        if {[regexp {^Doing analysis at TEMP = (\S+)} $line -> simulated] && abs($simulated - $temperature) > 1e-6} {
-            stop "$log simulated at $simulated C, not at $temperature C"
-        }
-    }
-    if {$failed} {
-        stop "ngspice failed in $folder: [string range $message 0 200], see $log"
+    if {[catch {macro_point::run_deck $folder} values]} {
+        stop $values
     }
     if {[catch {macro_point::tolerances $folder} tolerances]} {
         stop $tolerances
-    }
-    foreach line $tolerances {
-        regexp {^(\S+) = (\S+)$} $line -> name value
-        if {![string is double -strict $value] || $value > 1e-15} {
-            stop "$log runs with $name = $value"
-        }
-    }
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set values $name $value
-        }
     }
     return [list $tolerances $values]
 }
