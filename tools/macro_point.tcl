@@ -42,6 +42,20 @@ proc macro_point::tolerances {folder} {
     return $lines
 }
 
+# figures printed as "name = number" in a log, each number checked
+proc macro_point::figures {text source} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z_0-9]*) = (.*)$} $line -> name value]} {
+            if {![string is double -strict $value] || ![measure::finite $value]} {
+                error "unparsed line in $source: $line"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
 # one ngspice run of a written deck and the figures of its log, each number checked
 # It fails on an error line (but for the measures in may_fail, which the deck checks itself),
 # on a time step too small, on a transient operating point in place of a failed one, on a run
@@ -72,15 +86,7 @@ proc macro_point::run_deck {folder {may_fail {}}} {
     if {$failed} {
         error "ngspice failed in $folder: [string range $message 0 200], see $log"
     }
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z][a-z_0-9]*) = (.*)$} $line -> name value]} {
-            if {![string is double -strict $value] || ![measure::finite $value]} {
-                error "unparsed line in $log: $line"
-            }
-            dict set values $name $value
-        }
-    }
+    set values [figures $text $log]
     foreach name {gmin abstol} {
         if {![dict exists $values $name] || [dict get $values $name] > 1e-15} {
             error "$log does not give $name at 1e-15 or less"

@@ -34,20 +34,6 @@ foreach tool {ngspice iverilog vvp} {
 set folder $env(SIGNOFF_DIR)
 file mkdir $folder
 
-# figures printed as "name = number" by a finished run, with every number checked
-proc figures {text source} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z][a-z_0-9]*) = (.*)$} $line -> name value]} {
-            if {![string is double -strict $value] || ![measure::finite $value]} {
-                stop "unparsed line in $source: $line"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
 proc require {values names source} {
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -239,7 +225,9 @@ foreach {range level} {low 0 high 1} {
     if {[catch {exec vvp -n $binary >> $log 2>@1} message]} {
         stop "the model failed in the $range range, see $log"
     }
-    set values [figures [measure::read_text $log] $log]
+    if {[catch {macro_point::figures [measure::read_text $log] $log} values]} {
+        stop $values
+    }
     require $values {period_s first_edge_s duty_pct} $log
     set model($range) $values
     puts [measure::line model_period_${range}_s [dict get $values period_s]]
