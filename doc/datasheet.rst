@@ -109,14 +109,16 @@ Operating conditions
      -
 
 The three corners at which every figure is given are typical (tt, 0.6 V, 27 C), slow_cold (ss, 0.5 V, 0 C) and
-fast_hot (ff, 1.8 V, 70 C).
+fast_hot (ff, 1.8 V, 70 C). The figures are for the tt, ss and ff process corners. The macro is not specified at the
+skewed corners sf and fs, and it can fail to oscillate there.
 
 Operation
 ---------
 
 With ENABLE low, both nodes sit at V_AB,H and OUT is low. When ENABLE rises, node b discharges first, and OUT rises
 a quarter of a period later, after (C + C_p) dV/I_DLS and the loop delay. OUT then falls on each trip of node a and
-rises on each trip of node b. ENABLE falling presets the macro again, and OUT falls with it. A change of RANGE while
+rises on each trip of node b. ENABLE low presets the macro again. OUT falls once the preset has taken hold, which
+takes longest at slow_cold, and an ENABLE low pulse shorter than that may not preset the macro. A change of RANGE while
 running gives one half-period of mixed length and then the new range (scratch run on the extracted macro at
 typical, design review, review of the rework). With ENABLE tied to VDD the macro starts by itself as the supply rises.
 
@@ -127,14 +129,15 @@ The supply current includes the leakage of the inv_1 load. Figures marked extrac
 layout, schematic from the blocks' schematics, and model from model/rastik.sv. Unless a row says otherwise, they are
 from the clean-clone CI run of commit 6911cc9 on 2026-12-24 (`make test`, `signoff run signoff/rastik.toml`). The
 supply current with ENABLE low is from `signoff sim signoff/rastik.toml osc powerup` on commit a216769, whose osc
-figures equal those of that CI run.
+figures equal those of that CI run. The slow_cold column was simulated at gmin 1e-15, at which its figures are not
+converged, because junction gmin draws about half of I_DLS there (design review, RW-6).
 
 .. list-table::
    :header-rows: 1
    :widths: 28 16 16 16 24
 
    * - Parameter
-     - slow_cold
+     - slow_cold (gmin 1e-15, not converged)
      - typical
      - fast_hot
      - Source
@@ -214,11 +217,11 @@ conducts through most of the slow rb edge, so an edge costs 22 pC at typical and
 bench, supply of 1.8 V). Supply current at 1.8 V and slow_cold or typical is therefore larger than the 0.6 V figures
 suggest.
 
-After power-up with ENABLE tied to VDD and a supply that rises over 10 ms, OUT follows the supply up at typical and
-slow_cold and first falls 0.32 and 0.36 high-range periods after the supply passes half its final value. At fast_hot
-the first edge comes 3.0 periods after that point, while the supply is still rising, because a high-range period is
-0.77 ms there. These times are from the power-up bench's raw files of the run on commit a216769, read by
-tools/measure.tcl. That bench's time step is set for counting cycles (6, 6 and 27), so they are coarse.
+After power-up with ENABLE tied to VDD and a supply that rises over 10 ms, OUT follows the supply up. At slow_cold
+it first falls 0.36 high-range periods after the supply passes half its final value (power-up bench's raw file of the
+run on commit a216769, read by tools/measure.tcl). At typical OUT gives one short extra pulse at power-up before its
+first full half-period, so a counter on OUT sees one extra cycle. No first-edge time is given for typical and
+fast_hot.
 
 Supply dependence
 -----------------
