@@ -1,7 +1,10 @@
 .control
 set num_threads=1
-echo "gmin = 1e-15"
-echo "abstol = 1e-15"
+echo "gmin = $gmin"
+echo "abstol = $abstol"
+if $?chgtol
+  echo "chgtol = $chgtol"
+end
 
 * preset: ENABLE low until every watched node moves under 5 mV in a window
 * that doubles each time, so the run starts from a settled preset at any corner.
@@ -109,7 +112,11 @@ while 1
   set probe = "$&finer"
   destroy all
 end
-let tstep = 0.01 * first
+let share = 0.01
+if $?step_share
+  let share = $step_share
+end
+let tstep = share * first
 let wait = 2000 * first
 if wait < 50 * $tenable
   let wait = 50 * $tenable

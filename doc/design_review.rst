@@ -308,7 +308,8 @@ samples. LV-4 is mended in the mismatch bench; every other finding needs a new l
        typical, 6.77 to 9.09 at slow_cold and 7.75 to 8.22 at fast_hot.
      - blocks range_ratio over the supply range
      - Open, for the same loop delay as LV-6.
-     - Not yet covered. The supply_sweep bench prints each point's frequencies, and no row holds the ratio there.
+     - Rows range_ratio_supply (typical and fast_hot, each sweep supply) and range_ratio_cold (1.8 V, 0 C, every
+       corner), ratio_point bench at gmin 1e-17. The slow_cold sweep points are listed as not built.
    * - LV-8
      - The whole macro stalls under mismatch far more often than the block benches predict. Of 30 fixed-seed samples
        of the whole macro on schematics, 15 oscillate, 6 give no edge after ENABLE and 8 stop after one to three

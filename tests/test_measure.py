@@ -168,13 +168,14 @@ def assert_fails(result, cycles=None):
 
 def expected_single(period=0.237, duty=0.37, base=80e-12):
     return [("full_cycles", 5), ("period_s", period), ("freq_hz", 1 / period), ("duty_pct", 100 * duty),
-            ("first_edge_periods", 0.6), ("second_edge_periods", 1.05), ("idd_pa", expected_current(base, period))]
+            ("first_edge_periods", 0.6), ("second_edge_periods", 1.05), ("idd_pa", expected_current(base, period)),
+            ("cycle_spread_pct", 0.0)]
 
 
 def assert_figures(figures, expected):
     assert [name for name, _ in figures] == [name for name, _ in expected]
     for (name, value), (_, answer) in zip(figures, expected):
-        assert value == pytest.approx(answer, rel=1e-6), name
+        assert value == pytest.approx(answer, rel=1e-6, abs=1e-9), name
 
 
 # known answers
@@ -239,6 +240,41 @@ def test_four_cycles_pass_three_fail(tmp_path):
     assert figures[0] == ("full_cycles", 4)
     three = single(tmp_path, edges=oscillator(0.237, 0.37, 3), name="three.raw")
     assert_fails(measure(three), cycles=3)
+
+
+@pytest.mark.parametrize("cycle", [1, 4])
+def test_extra_pulse_spreads_the_cycles(tmp_path, cycle):
+    # a pulse 0.2 to 0.3 periods after a fall splits that cycle into 0.3 and 0.7 periods, so
+    # six cycles share five periods and the spread is 0.7 of a mean of 5/6 period
+    period = 0.237
+    edges = oscillator(period, 0.37, 5)
+    fall = edges[2 * cycle - 1]
+    edges = sorted(edges + [fall + 0.2 * period, fall + 0.3 * period])
+    code, figures, errors = measure(single(tmp_path, edges=edges))
+    assert code == 0, errors
+    values = dict(figures)
+    assert values["full_cycles"] == 6
+    assert values["cycle_spread_pct"] == pytest.approx(100 * 0.7 * 6 / 5, rel=1e-6)
+
+
+def tcl(tmp_path, body):
+    script = tmp_path / "call.tcl"
+    script.write_text(f"source {{{MEASURE}}}\n{body}\n")
+    return subprocess.run(["tclsh", script], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("coarse, fine, answer", [(1.02, 1.0, 2.0), (1.0, 1.02, 100 * 0.02 / 1.02)])
+def test_step_change_known_answer(tmp_path, coarse, fine, answer):
+    done = tcl(tmp_path, f"puts [measure::step_change {coarse} {fine}]")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(answer, rel=1e-9)
+
+
+@pytest.mark.parametrize("coarse, fine", [(0, 1.0), (1.0, -1.0), ("nan", 1.0), ("x", 1.0), (1.0, "")])
+def test_step_change_bad_figure_fails(tmp_path, coarse, fine):
+    done = tcl(tmp_path, f"puts [measure::step_change {{{coarse}}} {{{fine}}}]")
+    assert done.returncode != 0
+    assert "positive figures" in done.stderr
 
 
 def test_library_can_be_sourced(tmp_path):

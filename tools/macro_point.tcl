@@ -6,10 +6,30 @@ namespace eval macro_point {
 }
 
 # The run control is written inline, because ngspice fails to parse 'stop when time' in a
-# .control block of an included file.
-proc macro_point::write_deck {folder title supply level} {
+# .control block of an included file. The settings give the solver tolerances (gmin, abstol,
+# chgtol and trtol) and the run control's step_share and count_edges.
+proc macro_point::write_deck {folder title supply level {settings {}}} {
     global env
     variable root
+    set settings [dict merge {gmin 1e-15 abstol 1e-15} $settings]
+    set options {}
+    set controls {}
+    dict for {name value} $settings {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "deck setting $name must be a positive number, not $value"
+        }
+        switch -- $name {
+            gmin - abstol - chgtol - trtol {
+                lappend options $name=$value
+            }
+            step_share - count_edges {
+                lappend controls "set $name = $value"
+            }
+            default {
+                error "unknown deck setting $name"
+            }
+        }
+    }
     set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     file mkdir $folder
     set deck [open [file join $folder run.sp] w]
@@ -18,7 +38,11 @@ proc macro_point::write_deck {folder title supply level} {
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $cells"
     puts $deck ".param supply=$supply range_level=$level"
+    puts $deck ".option [join $options]"
     puts $deck [measure::read_text [file join $root benches supply_point.spice]]
+    if {[llength $controls]} {
+        puts $deck ".control\n[join $controls \n]\n.endc"
+    }
     puts $deck [measure::read_text [file join $root benches run_from_preset.inc]]
     puts $deck ".end"
     close $deck
@@ -29,15 +53,16 @@ proc macro_point::command {folder} {
     return [list sh -c "cd [list $folder] && exec ngspice -b run.sp > run.log 2>&1"]
 }
 
-# the gmin and abstol lines that the run control echoes, from a finished run's log
+# the gmin, abstol and any chgtol lines that the run control echoes, from a finished run's log
 proc macro_point::tolerances {folder} {
     set log [measure::read_text [file join $folder run.log]]
     set lines {}
-    foreach name {gmin abstol} {
-        if {![regexp -line "^$name = (\\S+)\$" $log line]} {
+    foreach name {gmin abstol chgtol} {
+        if {[regexp -line "^$name = (\\S+)\$" $log line]} {
+            lappend lines $line
+        } elseif {$name ne "chgtol"} {
             error "[file join $folder run.log] does not give $name"
         }
-        lappend lines $line
     }
     return $lines
 }

@@ -5,7 +5,7 @@ namespace eval measure {
     variable chunk_points 20000
     variable header_keys {Title Date Command Plotname Flags {No. Variables} {No. Points} Dimensions Option Options}
     variable required_keys {Title Date Plotname Flags {No. Variables} {No. Points}}
-    variable figure_names {full_cycles period_s freq_hz duty_pct first_edge_periods second_edge_periods idd_pa}
+    variable figure_names {full_cycles period_s freq_hz duty_pct first_edge_periods second_edge_periods idd_pa cycle_spread_pct}
     variable swing_bins 20
 }
 
@@ -526,8 +526,10 @@ proc measure::oscillation {trace vdd out supply enable} {
     set span [expr {$last - $first}]
     set period [expr {$span / $cycles}]
     set high_time 0.0
+    set lengths {}
     for {set index 1} {$index <= $cycles} {incr index} {
         set high_time [expr {$high_time + [lindex $falls $index] - [lindex $rises $index]}]
+        lappend lengths [expr {[lindex $falls $index] - [lindex $falls [expr {$index - 1}]]}]
     }
     # ngspice reads a source that delivers current as negative
     set current [expr {-[mean $times [dict get $trace $supply] $first $last]}]
@@ -539,7 +541,18 @@ proc measure::oscillation {trace vdd out supply enable} {
         duty_pct [expr {100.0 * $high_time / $span}] \
         first_edge_periods [expr {([lindex $rises 0] - $enabled) / $period}] \
         second_edge_periods [expr {($first - $enabled) / $period}] \
-        idd_pa [expr {1e12 * $current}]]
+        idd_pa [expr {1e12 * $current}] \
+        cycle_spread_pct [expr {100.0 * ([tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]) / $period}]]
+}
+
+# change of a figure from a run to its rerun at half the time step, in percent of the rerun
+proc measure::step_change {coarse fine} {
+    foreach value [list $coarse $fine] {
+        if {![string is double -strict $value] || ![finite $value] || $value <= 0} {
+            fail "a step comparison needs two positive figures, not $coarse and $fine"
+        }
+    }
+    return [expr {100.0 * abs($coarse - $fine) / $fine}]
 }
 
 proc measure::line {name value} {
