@@ -1,6 +1,9 @@
-# Magic layout of the rastik macro. The sensors and the G3/G4 latch sit under the range
-# bank's a and b pins and are drawn mirrored about the line between them, so that a and b
-# carry short and equal wiring, well away from OUT and the output drive's input.
+# Magic layout of the rastik macro. The G3/G4 latch sits under the range bank's a and b
+# pins, and the sensors sit under the latch, each on the output latch's upper channel right
+# above its own pair of sa or sb pins. Their outputs reach the output latch through short
+# drops, while a and b, which carry the timing capacitors, run the length of the latch down
+# to the sensors. Both sides are drawn mirrored about the line between the bank's pins, so
+# that a and b carry equal wiring, well away from OUT and the output drive's input.
 
 set layout_library 1
 set layout_dir [file dirname [info script]]
@@ -19,27 +22,31 @@ namespace eval rastik {
     # The bank's channels and transistors lie below its correction capacitors. The coordinates
     # here were taken with 2.9 um corrections, so the bank is raised by what they grew since.
     variable bank_y [expr {$::range_bank::correction_side - 2.9}]
-    variable sensor_offset 7.85
-    variable sensor_y -36.48
-    variable latch_y -39.235
+    variable latch_y -35.2
     variable out_latch_x 13.38
     variable out_latch_y -61.405
     variable out_drive_x 47.925
     variable out_drive_y -67.61
 
-    # a and b: the bank pin, the sensor input and the latch pin, outward from the axis
+    # Sensor a is placed upside down, so that its pull-up's vdd bar lies on the output latch's
+    # vdd track and its input faces the latch. Each sensor is centred between its two pins on
+    # the output latch, and sensor b is the mirror image of sensor a.
+    variable sensor_offset 5.91
+    variable sensor_y -53.065
+
+    # a and b: the bank pin and the latch's switch, outward from the axis
     variable column_offset 10.15
     variable bank_tap_y -23.2
     variable switch_offset 9.95
-    variable latch_pin_y -38.195
+    variable switch_y 1.04
 
-    # sensor outputs, dropped onto the nearest sa and sb pins of the output latch
-    variable sense_offset 4.63
+    # Sensor pins in the frame of sensor a as placed: the middle of the input bar, the middle
+    # drain of the pull-up, the pull-up's vdd bar and the input stack's ring. The input via
+    # is raised 0.04 um off the bar to keep its pad clear of the stack's strips.
+    variable sensor_pins {in {0 0.37} out {0 -2.32} vdd {-0.87 -3.1} vss {1.7 -0.86}}
+
+    # sa and sb tracks of the output latch, nearest its row
     variable sense_tracks {-59.665 -58.965}
-
-    # sensor supplies, from the bank's lower channel just above
-    variable sensor_vdd_offset 5.95
-    variable sensor_vss_offset 9.55
 
     # channel tracks of the blocks as placed
     variable bank_tracks {vss -31.65 vdd -32.45 range -30.85}
@@ -47,8 +54,8 @@ namespace eval rastik {
     variable bank_vdd_end 57.16
     variable bank_vss_end 56.36
     variable bank_range_start 18.99
-    variable latch_tracks {vss -43.735 ra -44.535 en -45.335 vdd -46.135}
     variable latch_left 11.82
+    variable latch_right 40.82
     variable out_latch_tracks {vdd -56.165 en -56.865 rb -57.565 ra -65.945 vss -67.345}
     variable out_latch_vdd_start 14.36
     variable out_latch_ra_start 19.125
@@ -60,13 +67,14 @@ namespace eval rastik {
         in {10.0 3.24} out {16.61 -7.44} vss {17.11 -10.24} vdd_upper {34.76 6.04} vdd_lower {34.76 -9.54}
     }
 
-    # columns on metal 4
+    # Columns on metal 4. The ra and rb columns are kept over a micrometre from the vss strap
+    # and the enable column, whose coupling otherwise makes up much of their wiring.
     variable vdd_x 10.8
     variable vss_x 11.5
-    variable ra_x 12.4
+    variable ra_x 13.6
     variable vss_column_x 25.785
     variable en_x 39.57
-    variable rb_x 40.3
+    variable rb_x 41.2
 
     # macro edges that carry the pins
     variable left -11.0
@@ -95,64 +103,65 @@ proc rastik::stack {x y} {
     via via3 $x $y
 }
 
+# a track of the G3/G4 latch as placed
+proc rastik::latch_track {net} {
+    variable latch_y
+    return [expr {$latch_y + [dict get $::dls_latch::tracks $net]}]
+}
+
+# a point of a sensor as placed, given in the frame of sensor a
+proc rastik::sensor_point {side name} {
+    variable sensor_offset
+    variable sensor_y
+    variable sensor_pins
+    lassign [dict get $sensor_pins $name] x y
+    return [list [side_x $side [expr {$sensor_offset - $x}]] [expr {$sensor_y + $y}]]
+}
+
 # a or b with its sensor
 
 proc rastik::draw_side {side} {
-    variable sensor_offset
-    variable sensor_y
+    variable latch_y
     variable column_offset
     variable bank_tap_y
     variable switch_offset
-    variable latch_pin_y
-    variable sense_offset
+    variable switch_y
     variable sense_tracks
-    variable sensor_vdd_offset
-    variable sensor_vss_offset
-    variable bank_tracks
+    variable sensor_offset
 
-    # bank pin down to the sensor input, then into the latch pin
+    # bank pin down to the latch's switch, then over the latch to the sensor input
     set column [side_x $side $column_offset]
-    set input_y [expr {$sensor_y - 0.33}]
+    set pin_y [expr {$latch_y + $switch_y}]
     stack $column $bank_tap_y
-    vertical m4 $column $bank_tap_y $input_y 0.3
-    stack $column $input_y
-    via via1 $column $input_y
-    horizontal m1 $input_y $column [side_x $side [expr {$sensor_offset + 1.03}]] 0.23
-    vertical m2 $column $input_y $latch_pin_y 0.2
-    horizontal m2 $latch_pin_y $column [side_x $side $switch_offset] 0.2
+    vertical m4 $column $bank_tap_y $pin_y 0.3
+    stack $column $pin_y
+    horizontal m2 $pin_y $column [side_x $side $switch_offset] 0.2
 
-    # sensor output down to the output latch
-    set sense_x [side_x $side $sense_offset]
-    set out_x [side_x $side [expr {$sensor_offset - 1.13}]]
-    set out_y [expr {$sensor_y + 1.25}]
+    lassign [sensor_point $side in] in_x in_y
+    horizontal m4 $pin_y $column [side_x $side [expr {$sensor_offset - 0.15}]] 0.3
+    vertical m4 $in_x [expr {$pin_y + 0.15}] $in_y 0.3
+    stack $in_x $in_y
+    via via1 $in_x $in_y
+
+    # Sensor output straight down from the middle drain onto the sa or sb track. The drop is
+    # drawn at the minimum width, as it is the only wire that the macro adds to the sensor's load.
+    lassign [sensor_point $side out] out_x out_y
     set track_y [lindex $sense_tracks [expr {$side > 0}]]
-    via via2 $out_x $out_y
-    horizontal m3 $out_y $out_x $sense_x 0.3
-    via via3 $sense_x $out_y
-    vertical m4 $sense_x $out_y $track_y 0.3
-    via via3 $sense_x $track_y
+    vertical m2 $out_x $out_y $track_y 0.14
+    via via2 $out_x $track_y
 
-    # supplies: vdd from the pull-up's metal 1, vss from the input stack's ring
-    set tracks [dict create {*}$bank_tracks]
-    set vdd_x [side_x $side $sensor_vdd_offset]
-    set vdd_y [expr {$sensor_y + 3.2}]
-    rect m1 [side_x $side [expr {$sensor_offset - 1.5}]] [expr {$vdd_y - 0.16}] \
-        [side_x $side [expr {$sensor_vdd_offset - 0.16}]] [expr {$vdd_y + 0.16}]
-    via via1 $vdd_x $vdd_y
-    vertical m2 $vdd_x $vdd_y [dict get $tracks vdd] 0.2
-    via via2 $vdd_x [dict get $tracks vdd]
-
-    set vss_x [side_x $side $sensor_vss_offset]
-    set vss_y [expr {$sensor_y + 0.86}]
-    via via1 $vss_x $vss_y
-    vertical m2 $vss_x $vss_y [dict get $tracks vss] 0.2
-    via via2 $vss_x [dict get $tracks vss]
+    # vdd from the track under the pull-up, vss over to the axis column on metal 3
+    lassign [sensor_point $side vdd] x y
+    via via1 $x $y
+    via via2 $x $y
+    lassign [sensor_point $side vss] x y
+    via via1 $x $y
+    via via2 $x $y
 }
 
-# nets between the blocks below the sensors
+# nets between the blocks below the latch
 
 proc rastik::draw_links {} {
-    variable latch_tracks
     variable out_latch_tracks
     variable out_latch_ra_start
     variable out_latch_en_pin
@@ -160,13 +169,13 @@ proc rastik::draw_links {} {
     variable vss_column_x
     variable en_x
     variable rb_x
+    variable latch_right
     variable bottom
 
-    set latch [dict create {*}$latch_tracks]
     set output [dict create {*}$out_latch_tracks]
 
     # ra from the output latch's lower channel up the left side to the latch
-    set top [dict get $latch ra]
+    set top [latch_track ra]
     set end [dict get $output ra]
     via via3 $ra_x $top
     vertical m4 $ra_x $top $end 0.3
@@ -174,9 +183,10 @@ proc rastik::draw_links {} {
     horizontal m3 $end $ra_x $out_latch_ra_start 0.3
 
     # rb from the latch down to the output latch and across to the output drive
-    set top [dict get $latch ra]
+    set top [latch_track ra]
     set end [dict get $output rb]
     set in_x [lindex [drive_pin in] 0]
+    horizontal m3 $top [expr {$latch_right - 0.2}] [expr {$rb_x + 0.19}] 0.4
     via via3 $rb_x $top
     vertical m4 $rb_x $top $end 0.3
     via via3 $rb_x $end
@@ -184,7 +194,7 @@ proc rastik::draw_links {} {
     via via3 $in_x $end
 
     # enable from the latch to the output latch and on to the bottom edge
-    set top [dict get $latch en]
+    set top [latch_track en]
     set track_y [dict get $output en]
     via via3 $en_x $top
     vertical m4 $en_x $top $bottom 0.3
@@ -196,12 +206,16 @@ proc rastik::draw_links {} {
     via via3 $out_x $out_y
     vertical m4 $out_x $out_y $bottom 0.3
 
-    # vss of the output latch from the latch, near the axis
-    set top [dict get $latch vss]
+    # vss of the output latch and the sensors from the latch, near the axis
+    set top [latch_track vss]
     set end [dict get $output vss]
     via via3 $vss_column_x $top
     vertical m4 $vss_column_x $top $end 0.3
     via via3 $vss_column_x $end
+    set sensor_a [lindex [sensor_point -1 vss] 0]
+    lassign [sensor_point 1 vss] sensor_b y
+    horizontal m3 $y $sensor_a $sensor_b 0.3
+    via via3 $vss_column_x $y
 }
 
 # supplies: straps down the left side, and the output drive from the bank's lower channel
@@ -211,7 +225,6 @@ proc rastik::draw_supplies {} {
     variable bank_vdd_start
     variable bank_vdd_end
     variable bank_vss_end
-    variable latch_tracks
     variable latch_left
     variable out_latch_tracks
     variable out_latch_vdd_start
@@ -220,11 +233,10 @@ proc rastik::draw_supplies {} {
     variable bottom
 
     set bank [dict create {*}$bank_tracks]
-    set latch [dict create {*}$latch_tracks]
     set bank_vdd [dict get $bank vdd]
     set bank_vss [dict get $bank vss]
 
-    # The bank's lower vdd track starts right of sensor a, so it is carried over to the strap.
+    # The bank's lower vdd track ends short of the strap, so it is carried over.
     horizontal m3 $bank_vdd [expr {$vdd_x - 0.19}] $bank_vdd_start 0.4
     via via3 $vdd_x $bank_vdd
     vertical m4 $vdd_x $bank_vdd $bottom 0.3
@@ -232,7 +244,7 @@ proc rastik::draw_supplies {} {
     vertical m4 $vss_x $bank_vss $bottom 0.3
 
     foreach {net strap} [list vss $vss_x vdd $vdd_x] {
-        set y [dict get $latch $net]
+        set y [latch_track $net]
         horizontal m3 $y [expr {$strap - 0.19}] $latch_left 0.4
         via via3 $strap $y
     }
@@ -281,8 +293,8 @@ proc rastik::draw {} {
     load rastik
     place range_bank 0 $bank_y
     place dls_latch $axis $latch_y
-    place dls_hyst [side_x -1 $sensor_offset] $sensor_y
-    place dls_hyst [side_x 1 $sensor_offset] $sensor_y h
+    place dls_hyst [side_x -1 $sensor_offset] $sensor_y v
+    place dls_hyst [side_x 1 $sensor_offset] $sensor_y 180
     place out_latch $out_latch_x $out_latch_y
     place out_drive $out_drive_x $out_drive_y 270
 
