@@ -6,8 +6,8 @@ namespace eval macro_point {
 }
 
 # The run control is written inline, because ngspice fails to parse 'stop when time' in a
-# .control block of an included file. The settings give the solver tolerances (gmin, abstol,
-# chgtol and trtol) and the run control's step_share and count_edges.
+# .control block of an included file. The settings give the solver tolerances (gmin, abstol
+# and chgtol) and the run control's step_share and count_edges.
 proc macro_point::write_deck {folder title supply level {settings {}}} {
     global env
     variable root
@@ -19,7 +19,7 @@ proc macro_point::write_deck {folder title supply level {settings {}}} {
             error "deck setting $name must be a positive number, not $value"
         }
         switch -- $name {
-            gmin - abstol - chgtol - trtol {
+            gmin - abstol - chgtol {
                 lappend options $name=$value
             }
             step_share - count_edges {

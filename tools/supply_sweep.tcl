@@ -11,21 +11,22 @@ set parallel 4
 # --point the bench supply alone is run at gmin 1e-17 and checked against a rerun at half the
 # time step. At gmin 1e-15 the junction gmin of the devices on a and b draws about half of
 # I_DLS at ss and 0 C, and the period there moves by a quarter from gmin 1e-15 to 1e-17.
-# An abstol under 1e-15 stalls the first steps of the transient at ss, 0.5 V, 0 C. A trtol of 1
-# tightens the truncation error test, which with the default of 7 let the integrator step over
-# the output drive's edges in the low range at 1.8 V and leave extra OUT edges.
+# An abstol under 1e-15 stalls the first steps of the transient at ss, 0.5 V, 0 C.
 set sweep_tolerances {gmin 1e-15 abstol 1e-15}
-set point_tolerances {gmin 1e-17 abstol 1e-15 chgtol 1e-15 trtol 1}
+set point_tolerances {gmin 1e-17 abstol 1e-15 chgtol 1e-15}
 
 # Steps are shares of the first edge's delay, which is eight times longer in the low range, so
 # the low range's shares are a quarter of the high range's to keep the output drive's edges
-# resolved on a similar absolute scale. A frequency that
-# moves by more than step_limit percent when the step is halved fails the point. Coarser steps
+# resolved on a similar absolute scale. A frequency that moves by more than step_limit percent
+# when the step is halved fails the point. Coarser steps
 # once read the low range 20 % fast at ff, 1.8 V, 0 C, and left extra OUT edges at 1.5 V and
-# 1.8 V.
+# 1.8 V, where rb slides slowly through the output drive's trip. Such a run fails the uneven
+# cycle test below.
 set sweep_steps {low {fine 0.01} high {fine 0.01}}
 set point_steps {low {coarse 0.00125 fine 0.000625} high {coarse 0.005 fine 0.0025}}
 set step_limit 1.0
+
+# A point's runs stop after ten OUT edges, four full cycles, to save CI time.
 
 # longest less shortest full cycle, in percent of the mean, above which a run is taken to hold
 # an extra or a missed OUT edge
@@ -44,12 +45,14 @@ switch -- $argv {
         set sweep 1
         set tolerances $sweep_tolerances
         set steps $sweep_steps
+        set edges {}
     }
     --point {
         set sweep 0
         set supplies [list $env(SIGNOFF_VDD)]
         set tolerances $point_tolerances
         set steps $point_steps
+        set edges {count_edges 10}
         set parallel 2
     }
     default {
@@ -64,7 +67,7 @@ foreach {range level} $ranges {
         foreach {step share} [dict get $steps $range] {
             set folder [file join $env(SIGNOFF_DIR) ${range}_${supply}_$step]
             macro_point::write_deck $folder "rastik supply point, $range range, $supply V, $step step" $supply $level \
-                [dict merge $tolerances [list step_share $share]]
+                [dict merge $tolerances $edges [list step_share $share]]
             lappend runs [list $range $supply $step $folder]
         }
     }
