@@ -7,11 +7,6 @@
 .option reltol=3e-4 method=gear itl1=1000 gminsteps=100 srcsteps=100
 .param ten=1e6
 
-* The operating point is that of the preset, which these guesses steer it to. Without them it
-* failed at ss, 1.8 V, 0 C on the extracted macro in the high range.
-.nodeset v(xmacro.a)=0.35 v(xmacro.b)=0.35 v(xmacro.sa)=0 v(xmacro.sb)=0 v(xmacro.ra)=0 v(xmacro.rb)={supply}
-+ v(enable)=0 v(out)=0
-
 vdd_macro vdd_macro 0 {supply}
 vdrive vdd_drive 0 {supply}
 ven enable_in 0 pwl(0 0 {ten} 0 {ten+10u} {supply})
