@@ -16,14 +16,14 @@ set sweep_tolerances {gmin 1e-15 abstol 1e-15}
 set point_tolerances {gmin 1e-17 abstol 1e-15 chgtol 1e-15}
 
 # Steps are shares of the first edge's delay, which is eight times longer in the low range, so
-# the low range's shares are a quarter of the high range's to keep the output drive's edges
-# resolved on a similar absolute scale. A frequency that moves by more than step_limit percent
-# when the step is halved fails the point. Coarser steps
-# once read the low range 20 % fast at ff, 1.8 V, 0 C, and left extra OUT edges at 1.5 V and
-# 1.8 V, where rb slides slowly through the output drive's trip. Such a run fails the uneven
+# the low range's shares are half the high range's to keep the output drive's edges resolved on
+# a similar absolute scale. A frequency that moves by more than step_limit percent when the step
+# is halved fails the point. Coarser steps read the low range 20 % fast at ff, 1.8 V, 0 C, and
+# the high range 1.2 % slow at ss, 1.8 V, 0 C, and left extra OUT edges in the low range at 1.5 V
+# and 1.8 V, where rb slides slowly through the output drive's trip. Such a run fails the uneven
 # cycle test below.
 set sweep_steps {low {fine 0.01} high {fine 0.01}}
-set point_steps {low {coarse 0.00125 fine 0.000625} high {coarse 0.005 fine 0.0025}}
+set point_steps {low {coarse 0.00125 fine 0.000625} high {coarse 0.0025 fine 0.00125}}
 set step_limit 1.0
 
 # A point's runs stop after ten OUT edges, four full cycles, to save CI time.
