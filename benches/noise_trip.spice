@@ -82,12 +82,9 @@ alter rshot_stack = $shot_resistance
 noise v(out) vin dec $band 1
 setplot previous
 let model_white = 0 * frequency
-foreach index 0 1 2 3 4 5 6 7
-  let model_white = model_white + onoise.m.xsense.xpull{$index}.msky130_fd_pr__pfet_01v8.id^2
-end
 foreach index 0 1 2 3
+  let model_white = model_white + onoise.m.xsense.xpull{$index}.msky130_fd_pr__pfet_01v8.id^2
   let model_white = model_white + onoise.m.xsense.xinput{$index}.msky130_fd_pr__nfet_01v8.id^2
-  let model_white = model_white + onoise.m.xsense.xtwin{$index}.msky130_fd_pr__nfet_01v8.id^2
 end
 let model_white = sqrt(model_white)
 let shot = sqrt(onoise_rshot_pull^2 + onoise_rshot_stack^2)

@@ -27,6 +27,11 @@ let rising = 0.6 * vsupply
 let falling = 0.4 * vsupply
 set rising = "$&rising"
 set falling = "$&falling"
+* the last edge runs on past the 30 % and 70 % levels at which the measure takes an edge
+let beyond_rising = 0.8 * vsupply
+let beyond_falling = 0.2 * vsupply
+set beyond_rising = "$&beyond_rising"
+set beyond_falling = "$&beyond_falling"
 while settled = 0
   let last = length(time) - 1
   let moving = 0
@@ -161,6 +166,20 @@ while edges < $edges_wanted
     let interval = vecmax(time) - previous
   end
   let previous = vecmax(time)
+end
+let deadline = vecmax(time) + $wait
+set deadline = "$&deadline"
+delete all
+if edges % 2 = 0
+  stop when v($count_node) < $beyond_falling
+else
+  stop when v($count_node) > $beyond_rising
+end
+stop when time > $deadline
+resume
+if vecmax(time) >= $deadline
+  echo "Error: the last edge of $count_node did not pass 20 % or 80 % of the supply"
+  quit 1
 end
 write $raw_file $raw_vectors
 .endc

@@ -9,7 +9,7 @@ namespace eval range_bank {
     namespace import ::layout::*
 
     variable unit_side 8.5
-    variable correction_side 7.5
+    variable correction_side 7.9
 
     # The top plate contact covers a quarter of the plate width, because metal 4 over the
     # whole plate adds coupling between the plates that the MIM model already holds.

@@ -40,11 +40,10 @@ namespace eval rastik {
     variable switch_offset 9.95
     variable switch_y 1.04
 
-    # Sensor pins in the frame of sensor a as placed: the outer end of the input bar, the
-    # pull-up drain next to the middle on the axis side, the pull-up's vdd bar and the input
-    # stacks' ring. The input via is raised 0.04 um off the bar to keep its pad clear of the
-    # stacks' strips, and it sits over the outermost gate, away from the out strip in the middle.
-    variable sensor_pins {in {-2.065 0.37} out {0.59 -2.32} vdd {-0.87 -3.1} vss {1.7 -0.86}}
+    # Sensor pins in the frame of sensor a as placed: the middle of the input bar, the middle
+    # drain of the pull-up, the pull-up's vdd bar and the input stack's ring. The input via
+    # is raised 0.04 um off the bar to keep its pad clear of the stack's strips.
+    variable sensor_pins {in {0 0.37} out {0 -2.32} vdd {-0.87 -3.1} vss {1.7 -0.86}}
 
     # sa and sb tracks of the output latch, nearest its row
     variable sense_tracks {-59.665 -58.965}
@@ -128,6 +127,7 @@ proc rastik::draw_side {side} {
     variable switch_offset
     variable switch_y
     variable sense_tracks
+    variable sensor_offset
 
     # bank pin down to the latch's switch, then over the latch to the sensor input
     set column [side_x $side $column_offset]
@@ -138,12 +138,12 @@ proc rastik::draw_side {side} {
     horizontal m2 $pin_y $column [side_x $side $switch_offset] 0.2
 
     lassign [sensor_point $side in] in_x in_y
-    horizontal m4 $pin_y $column [expr {$in_x - $side * 0.15}] 0.3
+    horizontal m4 $pin_y $column [side_x $side [expr {$sensor_offset - 0.15}]] 0.3
     vertical m4 $in_x [expr {$pin_y + 0.15}] $in_y 0.3
     stack $in_x $in_y
     via via1 $in_x $in_y
 
-    # Sensor output straight down from a pull-up drain onto the sa or sb track. The drop is
+    # Sensor output straight down from the middle drain onto the sa or sb track. The drop is
     # drawn at the minimum width, as it is the only wire that the macro adds to the sensor's load.
     lassign [sensor_point $side out] out_x out_y
     set track_y [lindex $sense_tracks [expr {$side > 0}]]

@@ -3,10 +3,10 @@
 * unit sizes
 * One half of C_H is 151 fF at typical.
 .param unit_side = 8.5
-* The correction halves add about 1.1 C_H to the low range (range_bank bench, extracted), against
+* The correction halves add about 1.0 C_H to the low range (range_bank bench, extracted), against
 * the loop delay and the node capacitance of the drawn macro. Their side centres the range ratio
 * of the extracted macro between 0.5 V and 1.8 V and between 0 C and 70 C.
-.param correction_side = 7.5
+.param correction_side = 7.9
 
 * fixed C_H, two halves with the plates reversed
 xfixed_a a b sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}

@@ -41,7 +41,7 @@ and temperature curves, and noise and jitter estimates. Rows still missed are in
 | Block | File and ports | Contents |
 |---|---|---|
 | G3/G4 latch | `spice/dls_latch.spice`, `dls_latch ra rb en a b vdd vss`, drawn by `layout/dls_latch.tcl` | Each side has a footer of eight zero-bias 0.42/0.2 pfets on a well at the node, switched at vss by ra (rb), a holder of 72 zero-bias 0.42/0.2 pfets and a G4 load of four stacked 0.42/0.15 nfets on the holder node k, which is therefore clamped at V_AB,H at all times, and a 0.42/0.25 pfet hold switch from k to the node, gated by ra (rb) and on a well at k. ENABLE low holds b and stops its discharge, and side a carries matching devices. |
-| G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss`, drawn by `layout/dls_hyst.tcl` | eight zero-bias 0.42/0.2 pfets against two four-high stacks of 0.42/0.15 nfets gated by the node, placed on the output latch's inputs |
+| G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss`, drawn by `layout/dls_hyst.tcl` | four zero-bias 0.42/0.2 pfets against a four-high stack of 0.42/0.15 nfets gated by the node, placed on the output latch's inputs |
 | G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb en vdd vss`, drawn by `layout/out_latch.tcl` | NOR latch, ra = not (sa or rb), rb = not ((sb or ra) and en), each pull-up network limited by four zero-bias 1/0.15 pfets, pull-downs not limited, 0.5 um enable nfet |
 | Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss`, drawn by `layout/out_drive.tcl` | a starved first stage on rb with 16 um of zero-bias pfets up and 32 um down, a Schmitt trigger whose every path to vss runs through 32 long nfets in series and which shorts the first stage's limiters once it switches, and an output inverter limited by 4 long nfets |
 | Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction of about 1.9 C_H switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
