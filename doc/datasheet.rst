@@ -127,9 +127,8 @@ Electrical characteristics
 
 The supply current includes the leakage of the inv_1 load. Figures marked extracted are from the macro's extracted
 layout, schematic from the blocks' schematics, and model from model/rastik.sv. Unless a row says otherwise, they are
-from the clean-clone CI run of commit 6911cc9 on 2026-12-24 (`make test`, `signoff run signoff/rastik.toml`). The
-supply current with ENABLE low is from `signoff sim signoff/rastik.toml osc powerup` on commit a216769, whose osc
-figures equal those of that CI run. The slow_cold column was simulated at gmin 1e-15, at which its figures are not
+from the clean-clone CI run of commit ab233d3 on 2026-12-25 (`make test`, `signoff run signoff/rastik.toml`). The
+slow_cold column was simulated at gmin 1e-15, at which its figures are not
 converged, because junction gmin draws about half of I_DLS there (design review, RW-6).
 
 .. list-table::
@@ -142,29 +141,39 @@ converged, because junction gmin draws about half of I_DLS there (design review,
      - fast_hot
      - Source
    * - Frequency, low range
-     - 0.0166 Hz
-     - 1.21 Hz
-     - 158 Hz
+     - 0.0181 Hz
+     - 1.33 Hz
+     - 173 Hz
      - extracted, osc bench
    * - Frequency, high range
-     - 0.127 Hz
-     - 9.50 Hz
-     - 1,295 Hz
+     - 0.132 Hz
+     - 9.85 Hz
+     - 1,316 Hz
      - extracted, osc bench
    * - Range ratio (high over low)
+     - 7.30
+     - 7.42
      - 7.63
-     - 7.86
-     - 8.22
      - extracted, osc bench
+   * - Range ratio from 0.5 V to 1.8 V at the corner's process and temperature, gmin 1e-17
+     - not built
+     - 7.39 to 8.26
+     - 7.27 to 7.66
+     - extracted, ratio_point bench
+   * - Range ratio at 1.8 V and 0 C with the corner's process, gmin 1e-17
+     - 8.71 (ss)
+     - 8.63 (tt)
+     - 8.35 (ff)
+     - extracted, ratio_point bench
    * - Supply current, low range
-     - 0.42 pA
-     - 27.2 pA
-     - 9.89 nA
+     - 0.39 pA
+     - 27.1 pA
+     - 9.88 nA
      - extracted, osc bench
    * - Supply current, high range
-     - 0.37 pA
-     - 28.4 pA
-     - 11.1 nA
+     - 0.38 pA
+     - 28.1 pA
+     - 10.5 nA
      - extracted, osc bench
    * - Supply current, ENABLE low
      - 0.35 pA
@@ -172,14 +181,14 @@ converged, because junction gmin draws about half of I_DLS there (design review,
      - 9.51 nA
      - extracted, osc bench (preset)
    * - Supply sensitivity, 0.5 V to 1.8 V, low and high range
-     - 83.2 and 85.3 %/V
-     - 3.9 and 14.9 %/V
-     - 3.3 and 4.2 %/V
+     - not measured (the sweep ran out of its 60 minutes); 83.2 and 85.3 %/V on commit b50b57f
+     - 3.8 and 12.6 %/V
+     - 3.4 and 2.8 %/V
      - extracted, supply_sweep bench
    * - Duty cycle, low and high range
-     - 49.9 and 50.6 %
+     - 50.0 and 50.5 %
+     - 50.0 and 50.3 %
      - 50.0 and 50.4 %
-     - 50.1 and 50.2 %
      - extracted, osc bench
    * - First edge after ENABLE, low and high range
      - 0.27 and 0.29 periods
@@ -202,12 +211,12 @@ converged, because junction gmin draws about half of I_DLS there (design review,
      -
      - schematic, mismatch bench
    * - Model period against the macro, low and high range
-     - 1.2 and 4.3 %
-     - 0.8 and 3.1 %
-     - 2.0 and 3.3 %
+     - 0.7 and 3.8 %
+     - 0.8 and 2.8 %
+     - 1.9 and 2.7 %
      - model against extracted, model bench
    * - Area
-     - 11,526 um2
+     - 11,256 um2
      -
      -
      - drawn, signoff/macro.toml
@@ -218,10 +227,11 @@ bench, supply of 1.8 V). Supply current at 1.8 V and slow_cold or typical is the
 suggest.
 
 After power-up with ENABLE tied to VDD and a supply that rises over 10 ms, OUT follows the supply up. At slow_cold
-it first falls 0.36 high-range periods after the supply passes half its final value (power-up bench's raw file of the
-run on commit a216769, read by tools/measure.tcl). At typical OUT gives one short extra pulse at power-up before its
-first full half-period, so a counter on OUT sees one extra cycle. No first-edge time is given for typical and
-fast_hot.
+it first falls 0.32 high-range periods after the supply passes half its final value (power-up bench's raw file of the
+CI run of commit ab233d3, edges read at half the supply). At typical, a run on commit a216769 with a step four times
+finer than the bench's showed one short extra pulse on OUT at power-up before its first full half-period, so a
+counter on OUT may see one extra cycle; the bench's own raw file of ab233d3 shows none at its step, and the finer
+run was not repeated on this design. No first-edge time is given for typical and fast_hot.
 
 Supply dependence
 -----------------
@@ -321,7 +331,8 @@ delay of that edge, toggles OUT and kicks the released node by C/(C + C_p) of th
 Icarus Verilog (`iverilog -g2012`) and keeps unequal sides. model/rastik_tb.sv is its self-checking testbench (`make
 model-test`).
 
-The typical values below are from the model bench at typical in the CI run of commit 6911cc9.
+The typical values below are from the model bench at typical in the CI run of commit ab233d3, and are the
+defaults of model/rastik.sv.
 
 .. list-table::
    :header-rows: 1
@@ -341,19 +352,19 @@ The typical values below are from the model bench at typical in the CI run of co
      - 0.251 V
    * - c_low, c_high
      - bank capacitance between a and b
-     - 3.04 pF, 0.310 pF
+     - 2.78 pF, 0.310 pF
    * - cp_a_low, cp_b_low, cp_a_high, cp_b_high
      - node capacitance of a and b to everything but the other node
-     - 88 fF, 91 fF, 40 fF, 43 fF
+     - 88 fF, 90 fF, 41 fF, 44 fF
    * - delay_a_low, delay_b_low, delay_a_high, delay_b_high
      - loop delay from the trip to the other footer's gate, of the toggle started by a (OUT falling) and by b
        (OUT rising)
-     - 18.0 ms, 18.3 ms, 7.06 ms, 7.21 ms
+     - 15.3 ms, 15.6 ms, 5.89 ms, 6.06 ms
 
 The model bench (tools/model.tcl) measures every parameter at the corner on the extracted macro, then runs the model
 and the macro itself, and prints the model's period error for each range (row model_agreement, at most 10 %). The
-model reads high in both ranges, by up to 4.3 % in the high range and 2.0 % in the low range. The larger
-error is in the high range, where the loop delay is 13 % to 17 % of the half-period at the corner supplies, and it
+model reads high in both ranges, by up to 3.8 % in the high range and 1.9 % in the low range. The larger
+error is in the high range, where the loop delay is 12 % to 17 % of the half-period at the corner supplies, and it
 was not traced further.
 
 Layout
@@ -361,13 +372,16 @@ Layout
 
 .. image:: rastik_layout.png
 
-The macro is 11,526 um2 (bounding box), drawn by layout/rastik.tcl with the kit's device generators, and signed off
-with zero DRC errors and an LVS match (signoff/macro.toml). The range bank takes 8,363 um2 of it. The GDS is built
+The macro is 11,256 um2 (bounding box), drawn by layout/rastik.tcl with the kit's device generators, and signed off
+with zero DRC errors and an LVS match (signoff/macro.toml). The range bank takes 8,100 um2 of it. The GDS is built
 by `make layout` and is not part of the repository.
 
 Limitations
 -----------
 
 The following figures of the specification are not met, and are listed in signoff/pending: the supply sensitivity at
-slow_cold (83 %/V and 85 %/V against 30 %/V) and the period spread under mismatch (0.38 over 19 of 30 samples
-against 0.15, with 11 samples that give no period). The area stretch target of 10,000 um2 is also missed.
+slow_cold (83 %/V and 85 %/V against 30 %/V on commit b50b57f; the sweep of the present design did not finish at
+slow_cold in CI) and the period spread under mismatch (0.38 over 19 of 30 samples against 0.15, with 11 samples
+that give no period). The range ratio over the supply at slow_cold is not simulated, because at ss and 0 C the low
+range does not finish at gmin 1e-17 between 0.6 V and 1.5 V; it is listed in signoff/pending as not built. The
+area stretch target of 10,000 um2 is also missed.

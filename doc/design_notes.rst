@@ -413,6 +413,91 @@ was built, in runs of the bench by `signoff sim` at the named corner.
   dV to -0.14 V. The dls_latch bench then read a dV spread of -10 %, which met its row. The bench now leaves the
   spread out when a dV is not positive, and prints the smallest dV, which the row latch_dv_min holds above 5 mV.
 
+Range ratio over supply and temperature
+---------------------------------------
+
+The range ratio held at the three locked corners but not across the supply and temperature range. On the extracted
+macro the ratio_point bench (both ranges at gmin 1e-17, each point checked against a rerun at half the step) read
+9.31 at typical, 1.8 V, 0 C and 8.96 at typical, 1.8 V, 27 C, and scratch runs of the same decks read about 9.4 at
+ss and 9.1 at ff at 1.8 V, 0 C, against a limit of 8.8. At 0.5 V every corner read 7.7 to 7.9.
+
+Each loop edge has a part that scales with the node's slope, and so with C, and a fixed part. The fixed part is
+mostly the rise of the sensor output: four zero-bias pull-ups (about 0.6 pA at typical) charge sa from near 0 V to
+the output latch's trip, and sa carried 5.4 fF of wiring from the sensor, under the bank, down to the output latch,
+against about 2 fF of devices. At typical, 0.6 V the sensor output reached 0.2 V 3.9 ms after its node crossed the
+static trip in the high range and 5.8 ms in the low range, and the output latch turned 2.6 ms and 11.4 ms after
+that (loop_delay bench). At 1.8 V the output latch's zero-bias limiters carry more current through drain-induced
+barrier lowering, so the latch waits for a higher sensor output and rb slides down over about a tenth of the
+half-period while the node falls further below its trip. That wait scales with C, so at 1.8 V and 0 C the ratio
+approaches the bank's own ratio with the node capacitance, about 9.4. At 0.5 V the fixed part is about a fifth of
+the high-range half-period. The bank's correction of about 1.9 C_H placed the locked corners between the two cases,
+but the spread of 7.7 to 9.4 was wider than the window of 7.2 to 8.8, so no correction could hold every point.
+
+A run of the extracted macro with the wiring capacitors of sa and sb removed from its netlist read 8.57 at typical,
+0.6 V (7.86 before) and left 1.8 V, 0 C unchanged, which placed the cause in the fixed part. The mends below were
+run with the ratio_point bench's decks on the extracted macro, and the row's points on the attempt that was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Sensors placed on the output latch's sa and sb pins, with the G3/G4 latch moved up into their place, which
+       cut the wiring of sa and sb from 5.4 fF and 5.7 fF to 3.2 fF and 3.5 fF; correction halves of 8.4 um (from
+       11.2 um), about 1.1 C_H
+     - 7.48 to 8.35 at typical and 7.35 to 7.74 at fast_hot over the supply, 8.68 at typical, 1.8 V, 0 C and 8.45
+       at ff, 1.8 V, 0 C (ratio_point bench on the drawn macro, commit 77d4894). At ss, 1.8 V, 0 C the high range
+       moved by 1.2 % when its step was halved, and the finer step read 8.85. The spread of 7.35 to 8.85 fills the
+       window.
+   * - 2
+     - As attempt 1, with a sensor of eight pull-up units against two input stacks, which keeps the trip and
+       doubles the current into sa and sb; correction halves of 7.5 um
+     - Withdrawn. A clean-clone CI run of commit 8dbab54 read the output_latch bench at fast_hot, 0.5 V with ra and
+       rb 0.05 % of the supply apart 20 s after release from mid-rail, so the row output_latch_bistable, met before,
+       failed, and with it the planted fault out_latch_limiter_both_networks. Six of the fourteen ratio_point runs
+       at typical and fast_hot gave no value (at typical, 0.6 V the high range made three full cycles where four
+       are needed), and at ss, 1.8 V, 0 C the low range moved by 1.67 % when its step was halved. The cause of the
+       balanced latch was not found. The circuit went back to attempt 1.
+   * - 3
+     - As attempt 1, with correction halves of 7.9 um, which take about 0.11 C_H from the low range to place the
+       spread of attempt 1 in the middle of the window
+     - Met. 7.39 to 8.26 at typical and 7.27 to 7.66 at fast_hot over the supply, and at 1.8 V, 0 C 8.63 (tt),
+       8.71 (ss) and 8.35 (ff), rows range_ratio_supply and range_ratio_cold in the clean-clone CI run of commit
+       ab233d3. The locked corners read 7.42 (typical), 7.30 (slow_cold) and 7.63 (fast_hot) in the osc bench, the
+       period spread under mismatch stays at 0.38 over 19 of 30 samples, and every row met before is still met.
+       The supply sweep at slow_cold did not finish within its 60 minutes in that run, so the supply sensitivity
+       at slow_cold was not measured on this attempt (see the bench failures below).
+
+The bench met these failures while the row was built, in runs of the ratio_point decks:
+
+* An abstol under 1e-15 stalled the first steps of the transient at ss, 0.5 V, 0 C (time step too small at 4 ps with
+  1e-17, still in the preset after minutes with 1e-16). The point runs use gmin 1e-17 and abstol 1e-15.
+* At ss and 0 C the low range did not finish at gmin 1e-17 from 0.6 V to 1.5 V. A run at 1.0 V had simulated 10 s of
+  about 500 s after 14 minutes, and at 1.2 V the time step stayed under a microsecond from the start of the preset
+  with no node moving. A shunt of 1e15 ohm on every node let it run but moved the ss frequencies by up to 2.7 times,
+  and shunts on groups of the macro's nodes did not help. These points are listed in signoff/pending as not built.
+* A step of 0.01 of the first edge's delay read the low range 20 % fast at ff, 1.8 V, 0 C. At a half and a quarter
+  of that step, low-range runs at 1.5 V and 1.8 V now and then showed a pulse of tens of microseconds on OUT, which a
+  run at an eighth of it did not show, because the integrator stepped over the drive's edges while rb slid slowly
+  through the drive's trip. The low range's step shares are now half the high range's, every run is repeated at
+  half the step, and a run whose full cycles spread by over 10 % fails.
+* A .nodeset of the preset state, tried for an operating point that failed in a scratch run without the sign-off
+  tool's simulator settings, was taken out again after the supply sweep's low-range run at ss, 1.2 V, 0 C was
+  still in its second preset window after 30 minutes of a clean-clone run. The decks have none.
+* Point runs stopped on the last counted OUT edge at 40 % of the supply, and the measure takes an edge only once
+  OUT passes 30 %. Where the final sample lay between the two, the last fall was lost and a run read three full
+  cycles (typical and fast_hot, 0.5 V). The last edge now runs on to 20 % or 80 % of the supply.
+* In the CI run of commit ab233d3 the supply sweep's low-range runs at slow_cold took 7 minutes at 0.5 V and
+  0.6 V, 32 minutes at 0.8 V, and had not finished at 1.0 V when the bench's 60 minutes ran out, so the sweep gave
+  no figure at slow_cold. The 0.8 V deck of that run, run
+  alone with the extracted netlist of commit b159f08 in place of its own, took 4 minutes. On its own netlist its
+  raw file holds 18,711 time points against 2,950, 14,181 of them in the 15 ms of the preset before ENABLE rises,
+  and OUT shows an extra pulse of 3 ms at 181.6 s, which the sweep's uneven-cycle test would fail. The part of the
+  netlist that takes the steps was not found.
+
 Rows still open
 ---------------
 
@@ -425,7 +510,9 @@ Supply sensitivity at slow_cold
 The best figure is 83.2 %/V in the low range and 85.3 %/V in the high range on the extracted macro (supply_sweep
 bench, clean-clone CI run of b50b57f), against 30 %/V. The frequency holds within 2 % from 0.5 V to 1.0 V and
 doubles by 1.8 V, because drain leakage of the pfets whose gates sit at vdd sets both levels there (supply at
-slow_cold, above). The typical and fast_hot corners meet the row.
+slow_cold, above). The typical and fast_hot corners meet the row (3.8 and 12.6 %/V at typical, 3.4 and 2.8 %/V
+at fast_hot in the clean-clone CI run of ab233d3). In that run the sweep did not finish at slow_cold within its 60
+minutes (range ratio over supply and temperature, bench failures), so the best figure is still that of b50b57f.
 
 .. list-table::
    :header-rows: 1
@@ -473,11 +560,13 @@ Loop edges
 ^^^^^^^^^^
 
 The loop_rise_share and loop_fall_share rows hold each loop edge under 3 % of the high-range half-period. On the
-extracted macro the edges take 12.9 % to 17 % at typical and fast_hot and up to 47.4 % at slow_cold, 1.8 V
-(loop_delay bench). The first rework gave 8.0 % to 47.0 % on the schematics. The edge is set by the sensor's four
-zero-bias pull-ups and the first G2 gate, and halving the footer (second rework) halved its share of the half-period
-at the cost of a longer period. The range ratio holds at the three locked corners only through the bank's
-correction of about 1.9 C_H, which is sized for this delay on the extracted macro.
+extracted macro the edges take 11.8 % to 16.5 % at typical and fast_hot and up to 47.7 % at slow_cold, 1.8 V
+(loop_delay bench, CI run of commit ab233d3). At fast_hot, 0.5 V the deck gives no value: sb passes 0.2 V before b
+crosses the static trip that the deck reads. The first rework gave 8.0 % to 47.0 % on the schematics. The edge is
+set by the sensor's four zero-bias pull-ups and the first G2 gate, and halving the footer (second rework) halved its
+share of the half-period at the cost of a longer period. The range ratio holds over the supply and temperature
+only through the bank's correction of about 1.0 C_H, which is sized for this delay on the extracted macro (range
+see Range ratio over supply and temperature).
 
 Node capacitance
 ^^^^^^^^^^^^^^^^

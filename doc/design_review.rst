@@ -19,7 +19,7 @@ a second review of the plan, each checked here with the shortest simulation that
      - blocks idd_fast_hot
      - OUT is driven from rb by a starved first stage, a Schmitt trigger whose every path to vss runs through a
        limiting stack of long nfets, and a limited output inverter. An OUT edge costs 0.48 pC at fast_hot with the
-       inv_1 load, and the extracted macro draws 11.1 nA there.
+       inv_1 load, and the extracted macro draws 10.5 nA there (CI run of ab233d3).
      - out_drive bench, row drive_edge_charge; osc bench, row idd_fast_hot
    * - DR-2
      - Footer wells at VDD cut I_DLS by decades over the supply range.
@@ -32,7 +32,7 @@ a second review of the plan, each checked here with the shortest simulation that
      - blocks range_ratio
      - Open. Each loop edge takes 12.9 % to 17 % of the high-range half-period at typical and fast_hot and up to
        47.4 % at slow_cold, 1.8 V on the extracted macro, against 3 %. The bank carries a correction of about
-       1.9 C_H, sized on the extracted macro, and the range ratio is met at the three locked corners.
+       1.0 C_H, sized on the extracted macro, and the range ratio is met at the three locked corners.
      - loop_delay bench, rows loop_rise_share and loop_fall_share (pending); osc bench, row range_ratio
    * - DR-4
      - A preset with the G4 loads off charges C to VDD and stretches the first half-period.
@@ -43,7 +43,7 @@ a second review of the plan, each checked here with the shortest simulation that
      - Off-currents rise 100 to 400 times from typical to fast and hot.
      - risks idd_fast_hot
      - Measured per device before sizing, and the supply current is budgeted at fast_hot first. The extracted macro
-       draws 27.2 pA at typical and 11.1 nA at fast_hot, 1.8 V.
+       draws 27.1 pA at typical and 10.5 nA at fast_hot, 1.8 V (CI run of ab233d3).
      - dls_latch bench at the three corners; rows idd_typical and idd_fast_hot
    * - DR-6
      - G3's header, gated by its own node, needs more gate than C_H.
@@ -307,7 +307,8 @@ samples. LV-4 is mended in the mismatch bench; every other finding needs a new l
      - The range ratio holds at each corner's own supply only. The supply sweep's points give 7.84 to 8.96 at
        typical, 6.77 to 9.09 at slow_cold and 7.75 to 8.22 at fast_hot.
      - blocks range_ratio over the supply range
-     - Open, for the same loop delay as LV-6.
+     - Mended: sensors on the output latch's inputs and a correction of about 1.0 C_H give 7.27 to 8.71 (CI run
+       of ab233d3).
      - Rows range_ratio_supply (typical and fast_hot, each sweep supply) and range_ratio_cold (1.8 V, 0 C, every
        corner), ratio_point bench at gmin 1e-17. The slow_cold sweep points are listed as not built.
    * - LV-8

@@ -1,22 +1,24 @@
 `timescale 1s/1ps
 
+// The defaults are the typical figures of the model bench on the extracted macro (tt, 0.6 V, 27 C),
+// from the clean-clone CI run of commit ab233d3.
 module rastik #(
-  parameter real i_dls_a      = 1.3e-12,
-  parameter real i_dls_b      = 1.3e-12,
-  parameter real v_abh_a      = 0.32,
-  parameter real v_abh_b      = 0.32,
-  parameter real v_dlsl_a     = 0.23,
-  parameter real v_dlsl_b     = 0.23,
-  parameter real c_low        = 3.04e-12,
-  parameter real c_high       = 0.31e-12,
-  parameter real cp_a_low     = 84e-15,
-  parameter real cp_b_low     = 84e-15,
-  parameter real cp_a_high    = 40e-15,
-  parameter real cp_b_high    = 40e-15,
-  parameter real delay_a_low  = 17e-3,
-  parameter real delay_b_low  = 17e-3,
-  parameter real delay_a_high = 7e-3,
-  parameter real delay_b_high = 7e-3
+  parameter real i_dls_a      = 1.47e-12,
+  parameter real i_dls_b      = 1.47e-12,
+  parameter real v_abh_a      = 0.342,
+  parameter real v_abh_b      = 0.342,
+  parameter real v_dlsl_a     = 0.251,
+  parameter real v_dlsl_b     = 0.251,
+  parameter real c_low        = 2.78e-12,
+  parameter real c_high       = 0.310e-12,
+  parameter real cp_a_low     = 88e-15,
+  parameter real cp_b_low     = 90e-15,
+  parameter real cp_a_high    = 41e-15,
+  parameter real cp_b_high    = 44e-15,
+  parameter real delay_a_low  = 15.3e-3,
+  parameter real delay_b_low  = 15.6e-3,
+  parameter real delay_a_high = 5.9e-3,
+  parameter real delay_b_high = 6.1e-3
 ) (
   input  logic enable,
   input  logic range,

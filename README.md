@@ -44,7 +44,7 @@ and temperature curves, and noise and jitter estimates. Rows still missed are in
 | G1 sensor | `spice/dls_hyst.spice`, `dls_hyst in out vdd vss`, drawn by `layout/dls_hyst.tcl` | four zero-bias 0.42/0.2 pfets against a four-high stack of 0.42/0.15 nfets gated by the node, placed on the output latch's inputs |
 | G2 output latch | `spice/out_latch.spice`, `out_latch sa sb ra rb en vdd vss`, drawn by `layout/out_latch.tcl` | NOR latch, ra = not (sa or rb), rb = not ((sb or ra) and en), each pull-up network limited by four zero-bias 1/0.15 pfets, pull-downs not limited, 0.5 um enable nfet |
 | Output drive | `spice/out_drive.spice`, `out_drive in out vdd vss`, drawn by `layout/out_drive.tcl` | a starved first stage on rb with 16 um of zero-bias pfets up and 32 um down, a Schmitt trigger whose every path to vss runs through 32 long nfets in series and which shorts the first stage's limiters once it switches, and an output inverter limited by 4 long nfets |
-| Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction of about 1.9 C_H switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
+| Range bank | `spice/range_bank.spice`, `range_bank a b range vdd vss`, drawn by `layout/range_bank.tcl` | C_H of 300 fF fixed, 7 C_H and a correction of about 1.0 C_H switched by transmission gates that static inverters on RANGE drive, every unit split in mirrored halves, MIM units in a common-centroid array with dummies |
 | Top level | `spice/rastik.spice`, `rastik enable range out vdd vss`, drawn by `layout/rastik.tcl` | the block instances |
 
 | Pin | Function |
@@ -56,7 +56,7 @@ and temperature curves, and noise and jitter estimates. Rows still missed are in
 
 ## Results
 
-Figures are from the clean-clone run of .ci/run on commit 6911cc9 on 2026-12-24 (`make` and `make test`, 1,327 s, SIGNOFF PASS for each drawn
+Figures are from the clean-clone run of .ci/run on commit ab233d3 on 2026-12-25 (`make` and `make test`, 4,009 s, SIGNOFF PASS for each drawn
 block and for the drawn macro in signoff/macro.toml, SIGNOFF OPEN for signoff/rastik.toml, with its two planted faults caught). The rows of the
 specification and powerup, loop_rise_share, loop_fall_share and node_capacitance run on the drawn macro's extracted
 netlist. The other block rows and the mismatch run use the blocks' schematics. The supply current includes the
@@ -66,25 +66,28 @@ leakage of the inverter load. Rows marked open stand in signoff/pending with the
 |---|---|---|---|---|---|---|
 | oscillates_typical | at least 4 cycles | 6 in each range | | | extracted | met |
 | oscillates | at least 4 cycles | 6 | 6 | 6 | extracted | met |
-| freq_low_typical | 1 Hz to 10 Hz | 1.21 Hz | | | extracted | met |
-| range_ratio | 7.2 to 8.8 | 7.86 | 7.63 | 8.22 | extracted | met |
-| idd_typical | at most 200 pA | 27.2 pA | | | extracted | met |
-| idd_fast_hot | at most 20 nA | | | 11.1 nA | extracted | met |
-| supply_sensitivity | at most 30 %/V | 3.9 %/V (low), 14.9 %/V (high) | 83.2 %/V, 85.3 %/V | 3.3 %/V, 4.2 %/V | extracted | open at slow_cold |
-| duty_cycle | 40 % to 60 % | 50.0 %, 50.4 % | 49.9 %, 50.6 % | 50.1 %, 50.2 % | extracted | met |
+| freq_low_typical | 1 Hz to 10 Hz | 1.33 Hz | | | extracted | met |
+| range_ratio | 7.2 to 8.8 | 7.42 | 7.30 | 7.63 | extracted | met |
+| range_ratio_supply (own row, 0.5 V to 1.8 V, gmin 1e-17) | 7.2 to 8.8 | 7.39 to 8.26 | not built | 7.27 to 7.66 | extracted | met at typical and fast_hot |
+| range_ratio_cold (own row, 1.8 V, 0 C, gmin 1e-17) | 7.2 to 8.8 | 8.63 (tt) | 8.71 (ss) | 8.35 (ff) | extracted | met |
+| idd_typical | at most 200 pA | 27.1 pA | | | extracted | met |
+| idd_fast_hot | at most 20 nA | | | 10.5 nA | extracted | met |
+| supply_sensitivity | at most 30 %/V | 3.8 %/V (low), 12.6 %/V (high) | not measured: the sweep did not finish in 60 minutes; 83.2 %/V, 85.3 %/V on b50b57f | 3.4 %/V, 2.8 %/V | extracted | open at slow_cold |
+| duty_cycle | 40 % to 60 % | 50.0 %, 50.3 % | 50.0 %, 50.5 % | 50.0 %, 50.4 % | extracted | met |
 | startup | at most 2 periods | 0.27, 0.28 | 0.27, 0.29 | 0.27, 0.28 | extracted | met |
 | period_mismatch | sigma/mean at most 0.15 | 11 of 30 samples give no period (4 have a held level under their trip, 7 stall in the chain deck); 0.38 over the other 19 | | | schematic | open |
-| model_agreement (low, high range) | at most 10 % | 0.8 %, 3.1 % | 1.2 %, 4.3 % | 2.0 %, 3.3 % | model against extracted | met |
+| model_agreement (low, high range) | at most 10 % | 0.8 %, 2.8 % | 0.7 %, 3.8 % | 1.9 %, 2.7 % | model against extracted | met |
 | powerup (own row) | at least 4 cycles | 6 | 6 | 27 | extracted | met |
-| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 13.7 % to 17.1 % | 16.3 % to 47.4 % | 12.9 % to 16.6 % | extracted | open |
-| node_capacitance (own row) | at most 30 fF | 84.6 fF | 83.7 fF | 88.0 fF | extracted | open |
-| idd_typical_stretch | at most 100 pA | 27.2 pA | | | extracted | stretch, met |
-| supply_sensitivity_stretch | at most 10 %/V | 14.9 %/V | 85.3 %/V | 4.2 %/V | extracted | stretch |
-| area | stretch, 10,000 um2 | 11,526 um2 (signoff/macro.toml) | | | drawn | stretch |
+| loop_rise_share, loop_fall_share (own rows, at 0.5 V and 1.8 V) | at most 3 % | 11.8 % to 16.5 % | 14.3 % to 47.7 % | 11.8 %, 12.2 % at 1.8 V; no value at 0.5 V | extracted | open |
+| node_capacitance (own row) | at most 30 fF | 84.1 fF | 83.2 fF | 87.4 fF | extracted | open |
+| idd_typical_stretch | at most 100 pA | 27.1 pA | | | extracted | stretch, met |
+| supply_sensitivity_stretch | at most 10 %/V | 12.6 %/V | not measured | 3.4 %/V | extracted | stretch |
+| area | stretch, 10,000 um2 | 11,256 um2 (signoff/macro.toml) | | | drawn | stretch |
 
-At slow_cold the frequency doubles from 1.2 V to 1.8 V in both ranges, while it stays within 2 % from 0.5 V to 1.0 V
-(supply_sweep bench). The node capacitance of a and b is 40 fF to 43 fF in the high range and 84 fF to 88 fF in the
-low range, where the switched plates' wiring to vss joins a and b.
+At slow_cold the frequency doubled from 1.2 V to 1.8 V in both ranges, while it stayed within 2 % from 0.5 V to 1.0 V
+(supply_sweep bench, CI run of b50b57f); in the run above that sweep ran out of its 60 minutes at 1.0 V. The range
+ratio over the supply at slow_cold is not built (signoff/pending). The node capacitance of a and b is 41 fF to 45 fF
+in the high range and 82 fF to 87 fF in the low range, where the switched plates' wiring to vss joins a and b.
 
 Block rows of the project's own, on the blocks' schematics:
 
@@ -107,8 +110,8 @@ The drawn blocks and the macro, each signed off on its extracted layout with zer
 | dls_hyst | 19 um2 | output within 0.9 % of the rails around its trip at every corner |
 | out_latch | 351 um2 | bistable within 0.07 % at every corner |
 | out_drive | 1,046 um2 | inner nodes and OUT within 0.2 mV of their rails at every corner |
-| range_bank | 8,363 um2 | C_H of 308 fF (typical), 350 fF (slow_cold), 270 fF (fast_hot) |
-| rastik (signoff/macro.toml) | 11,526 um2 | duty cycle of the first high-range cycle 50.4 %, 50.5 %, 50.3 % |
+| range_bank | 8,100 um2 | C_H of 308 fF (typical), 350 fF (slow_cold), 270 fF (fast_hot) |
+| rastik (signoff/macro.toml) | 11,256 um2 | duty cycle of the first high-range cycle 50.4 %, 51.0 %, 50.4 % |
 
 Three planted faults are [[fault]] entries, each a patch in tests/faults that the faults check applies to a copy: a
 G2 limiter put on the pull-down network too, caught by output_latch_bistable; the G4 load of side a drawn with 4 um
@@ -153,10 +156,11 @@ on commit 6911cc9, from the records of the same commit.
 and then `make test`. Both make targets install the pinned Python packages first. Magic's output from the layout
 scripts goes to build/logs/, and is printed only when a script fails.
 
-A clean clone's .ci/run of commit 6911cc9 took 1,327 s on this 8-core machine. The osc bench runs each range as a
-deck of its own, and the longest benches are the supply sweep at slow_cold and the mismatch bench's 30 samples of two
-decks each. The supply sweep runs four of its points at once (tools/supply_sweep.tcl), since one at a time its
-slow_cold points, of 200 s to 460 s each, would take about 85 minutes. The model bench takes about 7 minutes at
+A clean clone's .ci/run of commit ab233d3 took 4,009 s on this 8-core machine. The osc bench runs each range as a
+deck of its own, and the longest benches are the supply sweep at slow_cold, the ratio_point bench's 17 points of
+four runs each at gmin 1e-17, and the mismatch bench's 30 samples of two decks each. The supply sweep runs four of
+its points at once (tools/supply_sweep.tcl); in that run its slow_cold low-range points took 7 minutes at 0.5 V and
+0.6 V and 32 minutes at 0.8 V, and the point at 1.0 V had not finished when the bench's 60 minutes ran out. The model bench takes about 7 minutes at
 slow_cold, most of it in the macro's own runs, and the faults check reruns the rows latch_dv_min and
 output_latch_bistable at every corner.
 
