@@ -13,10 +13,17 @@ proc stop {message} {
     exit 1
 }
 
-# the commit that the record was run on, marked where the tree had changes
+# the commit that the record was run on, marked where the tree had changes; the records
+# themselves are left out of that test, since the shell empties a record before it is written
 proc commit {} {
-    if {[catch {exec git describe --always --dirty=+changes} revision]} {
+    if {[catch {exec git rev-parse --short HEAD} revision]} {
         return "no git commit"
+    }
+    if {[catch {exec git status --porcelain --untracked-files=no -- . {:(exclude)doc/records}} changes]} {
+        return "no git commit"
+    }
+    if {$changes ne ""} {
+        append revision +changes
     }
     return "commit $revision"
 }
