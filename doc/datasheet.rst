@@ -255,7 +255,9 @@ from point to point (2.5 pA at 1.0 V, 26 pA at 1.2 V, 3.5 pA at 1.5 V and 163 pA
 
 The records behind both plots are in doc/records (supply_model_CORNER.csv and supply_transistors.csv), made by
 `make supply-record` on commit 6911cc9, and the plots by `make plots` from them. Each record's first line names its
-commit.
+commit. That commit is an earlier design, with the sensors placed away from the output latch and a range correction
+of about 1.9 C_H, and its supply records were not run again on the present design. The supply sensitivity figures
+of Electrical characteristics are the present design's.
 
 Temperature drift
 -----------------
@@ -263,18 +265,19 @@ Temperature drift
 .. image:: drift.png
 
 The frequency follows I_DLS, the super-cutoff current of the footer, and is not compensated. At typical process and
-0.6 V the model gives 0.078 Hz at 0 C, 1.20 Hz at 27 C and 38.2 Hz at 70 C in the low range, and 0.60 Hz, 9.21 Hz and
-289 Hz in the high range, about a factor of 2 every 8 C. The model agrees with the extracted macro within 0.53 %,
-0.83 % and 1.5 % (low range) and 2.6 %, 3.1 % and 4.6 % (high range) at 0 C, 27 C and 70 C. The range ratio falls
-from 7.77 at 0 C to 7.57 at 70 C (model). No row binds the drift. The records are doc/records/drift_model.csv and
-doc/records/drift_check.csv, made by `make drift` on commit 6911cc9.
+0.6 V the model gives 0.085 Hz at 0 C, 1.32 Hz at 27 C and 41.9 Hz at 70 C in the low range, and 0.63 Hz, 9.59 Hz and
+301 Hz in the high range, about a factor of 2 every 8 C. The model agrees with the extracted macro within 0.49 %,
+0.78 % and 1.4 % (low range) and 2.2 %, 2.8 % and 4.2 % (high range) at 0 C, 27 C and 70 C. The range ratio falls
+from 7.35 at 0 C to 7.18 at 70 C in the model, and from 7.47 to 7.37 in the extracted macro (macro periods of the
+same record). No row binds the drift. The records are doc/records/drift_model.csv and doc/records/drift_check.csv,
+made by `make drift` on commit 9ae2abc.
 
 Noise and jitter
 ----------------
 
 ngspice devices are silent in transient, and ngspice has no periodic noise analysis. The figures below are therefore
 estimates from .noise runs of the footer and of the sensor at their operating points (tools/noise.tcl, made by
-`make noise-record` on commit 6911cc9 into doc/records/noise.csv).
+`make noise-record` on commit 9ae2abc into doc/records/noise.csv).
 
 The kit's channel noise for these weak-inversion devices is far under shot noise (23 dB under 2qI_DLS for the footer at
 typical, 44 dB at slow_cold). The estimate adds shot noise of 2qI to the footer, the sensor pull-ups and its input
@@ -297,16 +300,16 @@ trips, weighted 1, 1 + k and k with k = C/(C + C_p).
      - 375 uV
      - 431 uV
    * - Period jitter, low range, rms
-     - 0.175 s (2,970 ppm)
-     - 1.99 ms (2,610 ppm)
-     - 14.0 us (2,480 ppm)
+     - 0.160 s (2,970 ppm)
+     - 1.82 ms (2,610 ppm)
+     - 12.8 us (2,490 ppm)
    * - Period jitter, high range, rms
      - 20.2 ms (3,180 ppm)
      - 233 us (2,830 ppm)
      - 1.65 us (2,700 ppm)
 
 The ppm figures are over twice the ramp time, without the loop delay, so against the whole period they are about
-8 % (low range) to 22 % (high range) lower at typical. The sensor term is the larger. Not included are the noise of
+7 % (low range) to 19 % (high range) lower at typical. The sensor term is the larger. Not included are the noise of
 the held levels, which a hand estimate of n kT/C on the held node puts near 190 uV a sample, and the noise of the loop
 delay after the trip, so the figures are lower estimates of the cycle jitter. The held-level figure is a hand
 estimate and was not simulated.

@@ -134,7 +134,9 @@ ENABLE, and the supply current as 50 ms means.
 
 `make plots` copies the osc plot and the macro's layout picture into doc/ after `make`, and draws the datasheet's
 curves (doc/freq_vdd.png, doc/idd_vdd.png, doc/drift.png) from doc/records. The committed pictures were made that way
-on commit 6911cc9, from the records of the same commit.
+on commit 9ae2abc, whose circuits are those of ab233d3. The drift and noise records are from that commit; the supply
+records behind doc/freq_vdd.png and doc/idd_vdd.png are from commit 6911cc9, an earlier design with the sensors
+placed away from the output latch and a range correction of about 1.9 C_H, and were not run again.
 
 ![macro layout](doc/rastik_layout.png)
 
