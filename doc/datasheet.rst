@@ -181,7 +181,7 @@ converged, because junction gmin draws about half of I_DLS there (design review,
      - 9.51 nA
      - extracted, osc bench (preset)
    * - Supply sensitivity, 0.5 V to 1.8 V, low and high range
-     - not measured (the sweep ran out of its 60 minutes); 83.2 and 85.3 %/V on commit b50b57f
+     - not measured in CI (the sweep ran out of its 60 minutes); 57 and 79 %/V from decks of the sweep at some supplies, run outside CI (design notes)
      - 3.8 and 12.6 %/V
      - 3.4 and 2.8 %/V
      - extracted, supply_sweep bench
@@ -383,8 +383,8 @@ Limitations
 -----------
 
 The following figures of the specification are not met, and are listed in signoff/pending: the supply sensitivity at
-slow_cold (83 %/V and 85 %/V against 30 %/V on commit b50b57f; the sweep of the present design did not finish at
-slow_cold in CI) and the period spread under mismatch (0.38 over 19 of 30 samples against 0.15, with 11 samples
+slow_cold (57 %/V and 79 %/V from part of the sweep against 30 %/V; the whole sweep of the present design did not
+finish at slow_cold in CI) and the period spread under mismatch (0.38 over 19 of 30 samples against 0.15, with 11 samples
 that give no period). The range ratio over the supply at slow_cold is not simulated, because at ss and 0 C the low
 range does not finish at gmin 1e-17 between 0.6 V and 1.5 V; it is listed in signoff/pending as not built. The
 area stretch target of 10,000 um2 is also missed.

@@ -468,8 +468,9 @@ run with the ratio_point bench's decks on the extracted macro, and the row's poi
        8.71 (ss) and 8.35 (ff), rows range_ratio_supply and range_ratio_cold in the clean-clone CI run of commit
        ab233d3. The locked corners read 7.42 (typical), 7.30 (slow_cold) and 7.63 (fast_hot) in the osc bench, the
        period spread under mismatch stays at 0.38 over 19 of 30 samples, and every row met before is still met.
-       The supply sweep at slow_cold did not finish within its 60 minutes in that run, so the supply sensitivity
-       at slow_cold was not measured on this attempt (see the bench failures below).
+       The supply sweep at slow_cold did not finish within its 60 minutes in that run; its decks run outside CI at
+       0.5 V, 0.6 V and 1.8 V read 79 %/V in the high range at slow_cold, against 85.3 %/V before (rows still
+       open, supply sensitivity at slow_cold).
 
 The bench met these failures while the row was built, in runs of the ratio_point decks:
 
@@ -513,6 +514,16 @@ doubles by 1.8 V, because drain leakage of the pfets whose gates sit at vdd sets
 slow_cold, above). The typical and fast_hot corners meet the row (3.8 and 12.6 %/V at typical, 3.4 and 2.8 %/V
 at fast_hot in the clean-clone CI run of ab233d3). In that run the sweep did not finish at slow_cold within its 60
 minutes (range ratio over supply and temperature, bench failures), so the best figure is still that of b50b57f.
+
+The sweep's uneven-cycle test came with the ratio_point bench and was not in the sweep that gave 83.2 %/V. A rerun
+of the slow_cold sweep on commit b159f08 (`signoff sim signoff/rastik.toml supply_sweep --corner slow_cold`, its raw
+files then read by measure::oscillation) gave the same 83.2 and 85.3 %/V, but its low-range runs at 1.2 V and 1.8 V
+spread their full cycles by 120 %, so OUT had extra or missed edges there, and the low-range figure rests on those two
+runs. Its high-range runs spread by 2.7 % or less, and its low-range runs at the other supplies by 0.7 % or less. On the design of ab233d3, decks of the same sweep run outside CI
+(commands of tools/supply_sweep.tcl on that CI run's netlist, read the same way) gave 0.1320 Hz at 0.6 V and
+0.2679 Hz at 1.8 V in the high range, 79 %/V from those two and 0.5 V, and in the low range 0.01804 Hz at 0.6 V and
+0.03129 Hz at 1.8 V, 57 %/V from those two and 0.5 V and 0.8 V; its low-range run at 1.2 V spread by 147 %, and
+the runs at 1.0 V and 1.5 V and the high range from 0.8 V to 1.5 V were not run to the end.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ leakage of the inverter load. Rows marked open stand in signoff/pending with the
 | range_ratio_cold (own row, 1.8 V, 0 C, gmin 1e-17) | 7.2 to 8.8 | 8.63 (tt) | 8.71 (ss) | 8.35 (ff) | extracted | met |
 | idd_typical | at most 200 pA | 27.1 pA | | | extracted | met |
 | idd_fast_hot | at most 20 nA | | | 10.5 nA | extracted | met |
-| supply_sensitivity | at most 30 %/V | 3.8 %/V (low), 12.6 %/V (high) | not measured: the sweep did not finish in 60 minutes; 83.2 %/V, 85.3 %/V on b50b57f | 3.4 %/V, 2.8 %/V | extracted | open at slow_cold |
+| supply_sensitivity | at most 30 %/V | 3.8 %/V (low), 12.6 %/V (high) | not measured in CI: the sweep did not finish in 60 minutes; 57 %/V, 79 %/V from decks of the sweep at some supplies outside CI (design notes); 83.2 %/V, 85.3 %/V on b50b57f | 3.4 %/V, 2.8 %/V | extracted | open at slow_cold |
 | duty_cycle | 40 % to 60 % | 50.0 %, 50.3 % | 50.0 %, 50.5 % | 50.0 %, 50.4 % | extracted | met |
 | startup | at most 2 periods | 0.27, 0.28 | 0.27, 0.29 | 0.27, 0.28 | extracted | met |
 | period_mismatch | sigma/mean at most 0.15 | 11 of 30 samples give no period (4 have a held level under their trip, 7 stall in the chain deck); 0.38 over the other 19 | | | schematic | open |
