@@ -229,7 +229,7 @@ suggest.
 After power-up with ENABLE tied to VDD and a supply that rises over 10 ms, OUT follows the supply up. At slow_cold
 it first falls 0.32 high-range periods after the supply passes half its final value (power-up bench's raw file of the
 CI run of commit ab233d3, edges read at half the supply). At typical, a copy of the power-up deck with a step four
-times finer than the bench's, run on commit e33b960, showed no extra pulse: OUT first fell 0.29 high-range periods
+times finer than the bench's, run on commit e33b960, showed no extra pulse: OUT first fell 0.30 high-range periods
 after the supply passed half, and each half-period after that was a full one. On the earlier design of commit
 a216769 the same finer run showed one short extra pulse on OUT before its first full half-period, so a counter on OUT
 should not count the first edges after power-up. No first-edge time is given for fast_hot, where no finer run was
