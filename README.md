@@ -84,8 +84,9 @@ leakage of the inverter load. Rows marked open stand in signoff/pending with the
 | supply_sensitivity_stretch | at most 10 %/V | 12.6 %/V | not measured | 3.4 %/V | extracted | stretch |
 | area | stretch, 10,000 um2 | 11,256 um2 (signoff/macro.toml) | | | drawn | stretch |
 
-At slow_cold the frequency doubled from 1.2 V to 1.8 V in both ranges, while it stayed within 2 % from 0.5 V to 1.0 V
-(supply_sweep bench, CI run of b50b57f); in the run above that sweep ran out of its 60 minutes at 1.0 V. The range
+At slow_cold the low range stays within 1 % from 0.5 V to 0.8 V, and from 0.6 V to 1.8 V the frequency rises by 73 %
+(low range) and 103 % (high range) (decks of the supply sweep run outside CI on the design of ab233d3, design notes); in the run
+above the sweep ran out of its 60 minutes at 1.0 V. The range
 ratio over the supply at slow_cold is not built (signoff/pending). The node capacitance of a and b is 41 fF to 45 fF
 in the high range and 82 fF to 87 fF in the low range, where the switched plates' wiring to vss joins a and b.
 
